@@ -1,0 +1,79 @@
+* cahow bias testbench
+
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+
+.param iref=200u
+.param ioff=210u
+
+* ramp the supply, then raise EN
+Vcc vcc 0 PWL(0 0 10n 0 110n {vdd})
+Ven en 0 PWL(0 0 150n 0 160n {vdd} 1000n {vdd} 1010n 0)
+
+* feed the LNA from the mirror, with ammeters at VCC and IREF
+Vsupply vcc vcc_pin 0
+Vfeed iref_out iref 0
+Iref ref 0 PWL(0 0 10n 0 110n {iref} 850n {iref} 860n {ioff})
+Xmirror iref_out ref vcc 0 iref_mirror
+Xdut rfin rfout vcc_pin 0 en iref cahow_lna
+Rs rfin 0 50
+Rl rfout 0 50
+
+* The 10% IREF step goes straight into the pin, because the mirror's own rise time
+* (about 50 ns) would round it off.
+Istep vcc iref PWL(0 0 550n 0 551n {0.1*iref} 850n {0.1*iref} 851n 0)
+
+* feed a second LNA from an ideal source on its own supply
+Vcc2 vcc2 0 PWL(0 0 10n 0 110n {vdd})
+Iideal vcc2 iref2 PWL(0 0 10n 0 110n {iref})
+Xideal rfin2 rfout2 vcc2 0 en iref2 cahow_lna
+Rs2 rfin2 0 50
+Rl2 rfout2 0 50
+
+* save what the measures use
+.save v(vcc) v(iref) v(xdut.c) i(vsupply) i(vfeed)
+.save l.xdut.xld.l1#branch l.xdut.xle.l1#branch l.xideal.xld.l1#branch
+.save @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
+
+.control
+* run power-up, step and power-down, at most 1 ns a step
+tran 0.5n 1500n 0 1n
+
+* measure settled with EN high
+meas tran vcc_on avg v(vcc) from=450n to=500n
+meas tran icc_on avg i(vsupply) from=450n to=500n
+meas tran iin_on avg i(vfeed) from=450n to=500n
+meas tran ic_on avg l.xdut.xld.l1#branch from=450n to=500n
+meas tran ic_ideal avg l.xideal.xld.l1#branch from=450n to=500n
+meas tran vc_on avg v(xdut.c) from=450n to=500n
+meas tran vbias_on avg v(iref) from=450n to=500n
+
+* measure the IREF step
+meas tran vbias_before avg v(iref) from=500n to=549n
+meas tran vbias_after avg v(iref) from=800n to=849n
+meas tran vbias_peak max v(iref) from=551n to=849n
+
+* measure Q1 and Q2 with EN low and IREF at 210 uA
+let iq1q2 = l.xdut.xle.l1#branch - @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] - @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
+meas tran ioff_q avg iq1q2 from=1400n to=1500n
+
+* print figures
+let supply_power_mw = vcc_on*(icc_on + iin_on)*1e3
+let ic_ma = ic_on*1e3
+let mirror_ratio = ic_on/iin_on
+let vc_dc_v = vc_on
+let iref_headroom_v = vcc_on - vbias_on
+let overshoot = 100*(vbias_peak - vbias_after)/(vbias_after - vbias_before)
+let step_overshoot_pct = overshoot*(overshoot gt 0)
+let ic_feed_error_pct = 100*abs(ic_on - ic_ideal)/ic_ideal
+let off_current_ua = ioff_q*1e6
+echo "supply_power_mw = $&supply_power_mw"
+echo "ic_ma = $&ic_ma"
+echo "mirror_ratio = $&mirror_ratio"
+echo "vc_dc_v = $&vc_dc_v"
+echo "iref_headroom_v = $&iref_headroom_v"
+echo "step_overshoot_pct = $&step_overshoot_pct"
+echo "ic_feed_error_pct = $&ic_feed_error_pct"
+echo "off_current_ua = $&off_current_ua"
+.endc

@@ -1,0 +1,43 @@
+cahow whole amplifier from power-up, -40 dBm at 2.44 GHz
+
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+
+.param iref=200u
+.param frequency=2.44e9
+* open-circuit amplitude for -40 dBm available from 50 ohm
+.param vsig={sqrt(8*50*1e-3*10**(-40/10))}
+* the bench mirror needs about 120 ns to charge its gates after the supply ramp
+.param start=300n stop=400n
+
+* supply ramp, then EN
+Vcc vcc 0 pwl(0 0 20n {vdd})
+Ven en 0 pwl(0 0 30n 0 31n {vdd})
+Iref ref 0 pwl(0 0 20n {iref})
+Xiref iref ref vcc 0 iref_mirror
+
+* tone through 50 ohm, 50 ohm load
+Vsrc vs 0 dc 0 sin(0 {vsig} {frequency})
+Rsrc vs rfin 50
+Xdut rfin rfout vcc 0 en iref cahow_lna
+Rload rfout 0 50
+
+.csparam frequency={frequency} start={start} stop={stop}
+
+.control
+set num_threads=1
+save v(rfout) v(vs)
+tran 10p $&const.stop 0 10p
+
+* hand the wave to the post step
+set wr_singlescale
+set wr_vecnames
+wrdata function_wave.txt v(rfout) v(vs)
+echo "frequency $&const.frequency" > function_setup.txt
+echo "start $&const.start" >> function_setup.txt
+echo "stop $&const.stop" >> function_setup.txt
+echo "rsource 50" >> function_setup.txt
+echo "rload 50" >> function_setup.txt
+.endc
+.end

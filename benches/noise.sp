@@ -1,0 +1,58 @@
+cahow noise figure over 2.400 to 2.4835 GHz
+
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+
+.param iref=200u
+* KLU breaks .noise
+.options sparse
+.csparam tkelvin={tcorner+273.15}
+
+* supplies and IREF feed
+Vcc vcc 0 {vdd}
+Ven en 0 {vdd}
+Iref ref 0 {iref}
+Xiref iref ref vcc 0 iref_mirror
+
+* amplifier: 50 ohm source held at 290 K, noiseless 50 ohm load
+Vsrc vs 0 dc 0 ac 1
+Rsrc vs rfin 50 dtemp={16.85-tcorner}
+Xdut rfin rfout vcc 0 en iref cahow_lna
+Rload rfout 0 50 noisy=0
+
+* calibration pad: matched 3 dB T pad (loss exactly 2) at the circuit temperature
+Vpad pvs 0 dc 0 ac 1
+Rpsrc pvs pin 50 dtemp={16.85-tcorner}
+Rpad1 pin pmid 8.578644
+Rpad2 pmid 0 141.421356
+Rpad3 pmid pout 8.578644
+Rpload pout 0 50 noisy=0
+
+.control
+set num_threads=1
+let boltzmann = 1.380649e-23
+
+* noise of the amplifier
+noise v(rfout) vsrc lin 18 2.400G 2.4835G
+setplot noise1
+let factor = inoise_spectrum^2/(4*boltzmann*290*50)
+let nf = 10*log10(factor)
+let nf_max = vecmax(nf)
+let nf_min = vecmin(nf)
+echo "nf_db = $&nf_max"
+echo "nf_best_db = $&nf_min"
+
+* noise of the pad, against 1 + (L-1) T/290 with L = 2
+noise v(pout) vpad lin 3 2.400G 2.4835G
+* each noise run makes a spectrum plot and an integrated one, so the pad's spectrum is noise3
+setplot noise3
+let pad = 10*log10(inoise_spectrum^2/(4*boltzmann*290*50))
+let expected = 10*log10(1 + const.tkelvin/290)
+let pad_error = vecmax(abs(pad - expected))
+let pad_first = pad[0]
+echo "pad_nf_db = $&pad_first"
+echo "pad_expected_db = $&expected"
+echo "pad_error_db = $&pad_error"
+.endc
+.end

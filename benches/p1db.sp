@@ -1,0 +1,55 @@
+cahow input 1 dB compression at 2.44 GHz, stepped levels
+
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+
+.param iref=200u
+.param frequency=2.44e9
+* the bench mirror needs about 120 ns to charge its gates after the supply ramp
+.param start=250n dwell=160n settle=80n edge=2n
+
+* available power of each level (dBm), the first for small-signal gain
+.param p0=-36 p1=-26 p2=-22 p3=-19 p4=-16 p5=-13 p6=-10
+.param a0={sqrt(0.4*10**(p0/10))} a1={sqrt(0.4*10**(p1/10))} a2={sqrt(0.4*10**(p2/10))}
+.param a3={sqrt(0.4*10**(p3/10))} a4={sqrt(0.4*10**(p4/10))} a5={sqrt(0.4*10**(p5/10))}
+.param a6={sqrt(0.4*10**(p6/10))}
+.param t1={start+dwell} t2={start+2*dwell} t3={start+3*dwell} t4={start+4*dwell}
+.param t5={start+5*dwell} t6={start+6*dwell} tend={start+7*dwell}
+
+* supply ramp, then EN
+Vcc vcc 0 pwl(0 0 20n {vdd})
+Ven en 0 pwl(0 0 30n 0 31n {vdd})
+Iref ref 0 pwl(0 0 20n {iref})
+Xiref iref ref vcc 0 iref_mirror
+
+* open-circuit amplitude steps between levels with a 2 ns edge
+Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2}
++ {t3} {a2} {t3+edge} {a3} {t4} {a3} {t4+edge} {a4} {t5} {a4} {t5+edge} {a5}
++ {t6} {a5} {t6+edge} {a6} {tend} {a6})
+Bsrc vs 0 V = v(amp)*sin(2*pi*frequency*time)
+Rsrc vs rfin 50
+Xdut rfin rfout vcc 0 en iref cahow_lna
+Rload rfout 0 50
+
+.csparam frequency={frequency} start={start} dwell={dwell} settle={settle} tend={tend}
+.csparam p0={p0} p1={p1} p2={p2} p3={p3} p4={p4} p5={p5} p6={p6}
+
+.control
+set num_threads=1
+save v(rfout) v(vs) v(xdut.c)
+tran 10p $&const.tend 0 10p
+
+* hand the wave to the post step
+set wr_singlescale
+set wr_vecnames
+wrdata p1db_wave.txt v(rfout) v(vs) v(xdut.c)
+echo "frequency $&const.frequency" > p1db_setup.txt
+echo "rsource 50" >> p1db_setup.txt
+echo "rload 50" >> p1db_setup.txt
+echo "start $&const.start" >> p1db_setup.txt
+echo "dwell $&const.dwell" >> p1db_setup.txt
+echo "settle $&const.settle" >> p1db_setup.txt
+echo "levels $&const.p0 $&const.p1 $&const.p2 $&const.p3 $&const.p4 $&const.p5 $&const.p6" >> p1db_setup.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+cahow S-parameters from 0.1 to 10 GHz
+
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+
+.param iref=200u
+.csparam Rbase=50
+
+* supplies and IREF feed
+Vcc vcc 0 {vdd}
+Ven en 0 {vdd}
+Iref ref 0 {iref}
+Xiref iref ref vcc 0 iref_mirror
+
+* 50 ohm ports at RFIN and RFOUT
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+Xdut rfin rfout vcc 0 en iref cahow_lna
+
+.control
+set num_threads=1
+
+* sweep in 10 MHz steps so that 2.44 GHz is a point
+sp lin 991 0.1G 10G
+wrs2p cahow_lna.s2p
+.endc
+.end

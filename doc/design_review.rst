@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan and reported only faults that they
+could show. The table keeps each finding with its failing case, its severity,
+the fix, and the test or run that covers it. Rows named in the last column are
+rows of ``signoff/cahow.toml`` or of the locked limits, judged by
+``signoff run`` at every corner they name. Cases C1 to C4 come from a second
+reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The noise source resistor was not at 290 K. An instance ``temp=16.85``
+       gives 317 K, and ``dtemp={16.85-temper}`` gives no noise, so NF read
+       0.2 dB low at tt and 0.4 dB low at slow_hot.
+     - high
+     - The source resistor is written ``dtemp={16.85-tcorner}`` with tcorner a
+       corner parameter, and the load is ``noisy=0``.
+     - The noise bench measures a matched 3 dB pad beside the amplifier in the
+       same run. Row ``noise_calibration`` holds its error against
+       10 log10(1 + T/290) to 0.02 dB at every corner.
+   * - R2
+     - ngspice writes no noise block into the Touchstone file and normalises
+       its noise vectors to the circuit temperature, so the noise circles could
+       not be drawn from the file.
+     - medium
+     - The design run rescales NFmin and Rn to 290 K and appends the noise
+       block. A file without it stops the selection.
+     - ``tests/test_measure_touchstone.py``: the specification's noise case
+       through the reader gives the 2 dB circle at 0.56 at 100 degrees with
+       radius 0.246, and an S-only file and a garbled file fail.
+   * - R3
+     - A series-only input network leaves Re(Zs) near 67 ohm, which needs
+       Le near 0.4 nH, about 21 dB of gain and an input 1 dB point below
+       -22 dBm.
+     - medium
+     - Csh is a fixed part of the input match. A solution with Csh at or below
+       zero is refused.
+     - The design run prints Csh and fails on Csh at or below zero. Row
+       ``ip1db`` at fast_cold.
+   * - R4
+     - Base-plane circles assume a lossless input network. With Lg at Q = 10,
+       points on the base-plane S11 = -10 dB boundary give -18 to -5.4 dB at
+       RFIN.
+     - medium
+     - Candidates come from the base-plane circles, and the choice from NF,
+       S11 and S21 of the whole amplifier at RFIN at three corners and both
+       band edges.
+     - The design run prints base-plane and RFIN figures side by side.
+       ``tests/test_design.py``: a lossless match gives S11 of 0, and a series
+       loss R gives R/(100 + R).
+   * - R5
+     - The gain is limited by Cbc, not by fT. With Lg loss and base-collector
+       wiring, S21 at slow_hot fell to 10.5 to 11.3 dB.
+     - high
+     - Budgets are set at the binding corner on the schematic with wire loads.
+       Le is near 2 nH, and the base and collector runs stay apart.
+     - Rows ``s21`` at slow_hot and ``ip1db`` at fast_cold, with Rtot recorded
+       in the datasheet.
+   * - R6
+     - V(IREF) at slow_cold was thought to leave 0.11 to 0.18 V for the chip's
+       mirror, and an ideal source in the bench would hide it.
+     - medium
+     - IREF is fed from a PMOS mirror in every bench, and the port promises
+       0.2 V of headroom.
+     - Rows ``iref_headroom`` (0.2 V, every corner) and ``iref_feed``
+       (mirror-fed Q1 current within 3% of an ideal feed, every corner).
+   * - R7
+     - A one-unit replica with the kit's 10% area sigma per instance puts one
+       of 20 mismatch samples above 3.6 mW with high odds.
+     - medium
+     - Q1 and Q2 are repeated unit instances, the replica has two units, and
+       RB degenerates the bases.
+     - Row ``supply_power_mismatch`` with 20 seeds. ``make mismatch`` runs 300
+       samples outside CI.
+   * - R8
+     - The planned runs add to about 90 CPU minutes against a 30 minute aim.
+     - low
+     - p1db steps seven levels in one transient, and faults aim at short
+       benches.
+     - ``make test`` prints the time of each configuration.
+   * - R9
+     - A model whose gain comes from the transient it is judged against would
+       hide an error in its gain.
+     - low
+     - The model takes its gain from the small-signal analysis.
+     - Not built yet. The model bench is listed in ``signoff/pending``.
+   * - R10
+     - The replica's diode connection through RB2 is a two-pole loop with
+       about 45 degrees of margin.
+     - medium
+     - The bias loop is sized for the ``bias_loop`` row.
+     - Row ``bias_loop``: overshoot of V(BIAS) after a 10% IREF step is at
+       most 10% at every corner.
+   * - C1
+     - The IREF port allowed 100 to 200 uA while the mirror ratio is fixed,
+       so a chip feeding 100 uA would get half the design current.
+     - high
+     - IREF is specified as 200 uA with a tolerance of 5%, and the ratio of
+       11 gives about 2.2 mA from it.
+     - Rows ``s21_iref``, ``nf_iref``, ``ip1db_iref`` and
+       ``supply_power_iref`` rerun the benches at 190 and 210 uA.
+   * - C2
+     - The 0.2 V IREF headroom was doubted at slow_cold, and no row held it.
+     - medium
+     - The bench mirror is sized to need the full headroom.
+     - Row ``iref_headroom`` at every corner.
+   * - C3
+     - Nothing checked that EN low turns the amplifier off.
+     - medium
+     - The bias bench adds an EN-low phase at the highest IREF.
+     - Row ``off_current`` (at most 1 uA, every corner).
+   * - C4
+     - A signed model error passes however far the model reads low.
+     - medium
+     - The model's error will be the absolute difference in dB.
+     - Not built yet. The rule stands in the model's row of
+       ``signoff/pending``.

@@ -1,0 +1,1 @@
+"""Two-port and transient measurements for cahow-front."""

@@ -1,0 +1,5 @@
+"""Measurement errors."""
+
+
+class MeasurementError(Exception):
+    """A measurement could not be made from its input."""
