@@ -11,7 +11,7 @@ all: test
 
 # install the Python packages that the measurement code imports
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # run every bench at the typical corner, then the source-point selection
 sim: deps
@@ -42,7 +42,7 @@ signoff: deps
 
 # 300 mismatch samples of the bias, outside CI
 mismatch: deps
-	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300
+	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300 -j 6 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ cahow input 1 dB compression at 2.44 GHz, stepped levels
 .param start=250n dwell=160n settle=80n edge=2n
 
 * available power of each level (dBm), the first for small-signal gain
-.param p0=-36 p1=-26 p2=-22 p3=-19 p4=-16 p5=-13 p6=-10
+.param p0=-36 p1=-17 p2=-14 p3=-11 p4=-8 p5=-5 p6=-2
 .param a0={sqrt(0.4*10**(p0/10))} a1={sqrt(0.4*10**(p1/10))} a2={sqrt(0.4*10**(p2/10))}
 .param a3={sqrt(0.4*10**(p3/10))} a4={sqrt(0.4*10**(p4/10))} a5={sqrt(0.4*10**(p5/10))}
 .param a6={sqrt(0.4*10**(p6/10))}

@@ -71,7 +71,8 @@ reading of the plan.
        mirror, and an ideal source in the bench would hide it.
      - medium
      - IREF is fed from a PMOS mirror in every bench, and the port promises
-       0.2 V of headroom.
+       0.2 V of headroom. RB is 5.3 kohm, because 10 kohm left 0.183 V at
+       slow_cold.
      - Rows ``iref_headroom`` (0.2 V, every corner) and ``iref_feed``
        (mirror-fed Q1 current within 3% of an ideal feed, every corner).
    * - R7
@@ -111,14 +112,20 @@ reading of the plan.
        ``supply_power_iref`` rerun the benches at 190 and 210 uA.
    * - C2
      - The 0.2 V IREF headroom was doubted at slow_cold, and no row held it.
+       The case took Vbe as 0.95 V there. The bias bench reads 0.84 V, but
+       the headroom still fell short with RB at 10 kohm (0.183 V).
      - medium
-     - The bench mirror is sized to need the full headroom.
+     - RB is 5.3 kohm, which leaves 0.208 V at slow_cold, and the bench mirror
+       is sized to read 2.5% low at 0.2 V.
      - Row ``iref_headroom`` at every corner.
    * - C3
-     - Nothing checked that EN low turns the amplifier off.
+     - Nothing checked that EN low turns the amplifier off. With the enable
+       PMOS's well at VCC, Q1 and Q2 still carried 3.2 uA at slow_hot.
      - medium
-     - The bias bench adds an EN-low phase at the highest IREF.
-     - Row ``off_current`` (at most 1 uA, every corner).
+     - The bias bench adds an EN-low phase at 210 uA, and the PMOS's well is
+       tied to BIAS, which leaves 0.32 uA at slow_hot.
+     - Row ``off_current`` (at most 1 uA, every corner), and the planted fault
+       ``enable_well_at_vcc``, which must make it fail.
    * - C4
      - A signed model error passes however far the model reads low.
      - medium

@@ -61,3 +61,40 @@ Two-tone leakage
    into the third-order bins. Fix: the two-tone measurement trims its window
    to whole periods of the tone spacing, and the bench's window is 100 ns for
    10 MHz.
+
+Tank detuned at first cut
+   C1 and C2 were first solved with an estimated collector capacitance of
+   80 fF, and the tank resonated away from 2.44 GHz. Cause: Q1's effective
+   output capacitance, with degeneration and Cbc, is about 260 fF. Fix: C1
+   and C2 were solved again with 260 fF, so Im(Zc) is zero at 2.44 GHz.
+
+No candidate on the 0.3 dB noise circle meets S11
+   Every candidate on the NFmin + 0.3 dB circle gave -3 to -7.7 dB of S11 at
+   RFIN at slow_hot or fast_cold. Cause: for this degenerated stage the noise
+   optimum lies close to the conjugate of the input, so points away from it
+   mismatch the input, and Zin at B moves with the corners. Fix: the design run
+   also takes the noise optimum and the NFmin + 0.1 dB circle as candidates,
+   and the noise optimum is the one that meets S11 at both corners.
+
+Bias ratio wrong at first cut
+   The provisional bias gave I(Q1) of 1.5 to 4 mA over the corners at 200 uA.
+   Cause: RE2 of about 260 ohm instead of 11 times the 3.07 ohm in Q1's emitter
+   path. Fix: RE2 is 33.8 ohm of rppd, and the ratio is 10.7 to 11.2 over the
+   corners.
+
+Three IREF variants at once
+   ``signoff sim`` ran the IREF tolerance variants as three ngspice runs at
+   once, beyond the share of the cores that one worker may use. Fix: runs
+   while designing give ``-j 2``.
+
+Inductor loss written with pi
+   ngspice's ``.param`` has no ``pi``, so the inductor's loss resistor did not
+   evaluate. Fix: ``ind_q10`` writes the constant 3.14159265.
+
+Noise plots read in the wrong order
+   The first noise bench read the amplifier's spectrum in place of the pad's,
+   and the pad's error came out as 1.1 dB. Cause: each ``noise`` analysis
+   makes a spectrum plot and an integrated plot, and ``setplot noise1`` after
+   the second analysis picked the first one again. Fix: the pad's spectrum is
+   read from ``noise3``, and the pad's figure now agrees with
+   10 log10(1 + T/290) to 2e-6 dB.

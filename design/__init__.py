@@ -1,0 +1,1 @@
+"""Source-point selection for cahow-front."""
