@@ -72,7 +72,7 @@ reading of the plan.
      - medium
      - IREF is fed from a PMOS mirror in every bench, and the port promises
        0.2 V of headroom. RB is 5.3 kohm, because 10 kohm left 0.183 V at
-       slow_cold.
+       slow_cold (bias bench, schematic, run before the fix and not kept).
      - Rows ``iref_headroom`` (0.2 V, every corner) and ``iref_feed``
        (mirror-fed Q1 current within 3% of an ideal feed, every corner).
    * - R7
@@ -113,17 +113,22 @@ reading of the plan.
    * - C2
      - The 0.2 V IREF headroom was doubted at slow_cold, and no row held it.
        The case took Vbe as 0.95 V there. The bias bench reads 0.84 V, but
-       the headroom still fell short with RB at 10 kohm (0.183 V).
+       the headroom still fell short with RB at 10 kohm (0.183 V, bias bench
+       at slow_cold, schematic, run before the fix and not kept).
      - medium
-     - RB is 5.3 kohm, which leaves 0.208 V at slow_cold, and the bench mirror
+     - RB is 5.3 kohm, which leaves 0.208 V at slow_cold (bias bench,
+       schematic), and the bench mirror
        is sized to read 2.5% low at 0.2 V.
      - Row ``iref_headroom`` at every corner.
    * - C3
      - Nothing checked that EN low turns the amplifier off. With the enable
-       PMOS's well at VCC, Q1 and Q2 still carried 3.2 uA at slow_hot.
+       PMOS's well at VCC, Q1 and Q2 still carried 3.2 uA at slow_hot (bias
+       bench with the planted fault ``enable_well_at_vcc`` applied,
+       schematic).
      - medium
      - The bias bench adds an EN-low phase at 210 uA, and the PMOS's well is
-       tied to BIAS, which leaves 0.32 uA at slow_hot.
+       tied to BIAS, which leaves 0.32 uA at slow_hot (bias bench,
+       schematic).
      - Row ``off_current`` (at most 1 uA, every corner), and the planted fault
        ``enable_well_at_vcc``, which must make it fail.
    * - C4

@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each failure met while the first cut was designed, with its cause and its fix.
-Figures come from the schematic with estimated wire loads.
+Figures come from the schematic with estimated wire loads. Each comes from the
+bench named in its entry, run with ``signoff sim`` at the corner named and with
+the block as the entry describes it before the fix. Those earlier runs are not
+kept in the project. The figures after each fix are those of the bias, noise,
+sparam and function benches and of the design run at the last commit.
 
 IREF headroom at slow_cold
    With RB near 13 kohm at slow_cold, V(IREF) left 0.189 V for the chip's
@@ -81,11 +85,6 @@ Bias ratio wrong at first cut
    Cause: RE2 of about 260 ohm instead of 11 times the 3.07 ohm in Q1's emitter
    path. Fix: RE2 is 33.8 ohm of rppd, and the ratio is 10.7 to 11.2 over the
    corners.
-
-Three IREF variants at once
-   ``signoff sim`` ran the IREF tolerance variants as three ngspice runs at
-   once, beyond the share of the cores that one worker may use. Fix: runs
-   while designing give ``-j 2``.
 
 Inductor loss written with pi
    ngspice's ``.param`` has no ``pi``, so the inductor's loss resistor did not
