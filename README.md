@@ -85,7 +85,7 @@ To pass the tests (pytest on the measurement and design code, then `signoff run`
 
     make test
 
-One whole run of `.ci/run` on a clean clone took 249 s on 8 cores: 15 s of pytest (95 tests) and 231 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with model_p1db as its one open row. `make mismatch` runs 300 mismatch samples of the bias outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+One whole run of `.ci/run` on a clean clone took 225 s on 8 cores: 13 s of pytest (95 tests) and 208 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with model_p1db as its one open row. `make mismatch` runs 300 mismatch samples of the bias outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
