@@ -1,10 +1,13 @@
 """Smith chart of the chosen source point."""
 
+import io
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
 
 
 def _grid(axes):
@@ -29,39 +32,96 @@ def _circle(axes, center, radius, clip=True, **style):
     return axes.plot(points.real, points.imag, **style)[0]
 
 
-def draw(path, noise_circles, gain_circles, stability, candidates, chosen, title):
-    """Write the chart.
+def _rfin_contours(axes, grid, levels, fontsize):
+    real, imaginary, values = grid
+    contours = axes.contour(real, imaginary, values, levels=levels, colors="tab:red", linewidths=0.6,
+                            alpha=0.7)
+    axes.clabel(contours, fmt="%.2f", fontsize=fontsize, inline=True)
 
-    noise_circles and gain_circles are lists of (label, center, radius); stability is
-    a list of (label, center, radius); candidates a list of reflections.
-    """
-    figure, axes = plt.subplots(figsize=(4.2, 4.2), dpi=110)
-    _grid(axes)
-    for index, (label, center, radius) in enumerate(noise_circles):
-        _circle(axes, center, radius, color="tab:blue", linewidth=1.0,
-                label="noise circles" if index == 0 else None)
+
+def _panel(axes, noise_circles, gain_circles, candidates, chosen, floor, grid, levels, label_size, labels=True):
+    floor_gamma, floor_nf = floor
+    _rfin_contours(axes, grid, levels, label_size)
+    for label, center, radius in noise_circles:
+        _circle(axes, center, radius, color="tab:blue", linewidth=0.8)
         point = center - 1j * radius
-        axes.annotate(label, (point.real, point.imag), fontsize=6, color="tab:blue",
-                      ha="center", va="top")
-    for index, (label, center, radius) in enumerate(gain_circles):
-        _circle(axes, center, radius, color="tab:green", linewidth=1.0, linestyle="--",
-                label="available-gain circles" if index == 0 else None)
-        # label each gain circle on its side nearest the chart centre, away from the noise labels
+        if labels:
+                axes.annotate(label, (point.real, point.imag), fontsize=label_size, color="tab:blue",
+                          ha="center", va="top")
+    for label, center, radius in gain_circles:
+        _circle(axes, center, radius, color="tab:green", linewidth=0.8, linestyle="--")
         point = center - radius * np.exp(1j * np.angle(center)) if center else center - radius
-        axes.annotate(label, (point.real, point.imag), fontsize=6, color="tab:green",
-                      ha="right", va="top")
+        if labels:
+            axes.annotate(label, (point.real, point.imag), fontsize=label_size, color="tab:green",
+                          ha="right", va="bottom")
+    points = np.asarray([gamma for gamma, _ in candidates])
+    figures = np.asarray([nf for _, nf in candidates])
+    marks = axes.scatter(points.real, points.imag, c=figures, s=6, cmap="viridis", zorder=3,
+                         vmin=figures.min(), vmax=min(figures.max(), figures.min() + 1.0))
+    axes.plot(floor_gamma.real, floor_gamma.imag, "X", markersize=6, color="tab:red", zorder=4)
+    axes.plot(chosen.real, chosen.imag, "*", markersize=10, color="tab:red", markeredgecolor="black",
+              markeredgewidth=0.4, zorder=4)
+    axes.set_aspect("equal")
+    return marks
+
+
+def draw(path, noise_circles, gain_circles, stability, candidates, chosen, floor, grids, title):
+    """Write the chart: the whole source plane on the left, the candidates' region on the right.
+
+    noise_circles and gain_circles are lists of (label, center, radius) at B;
+    stability is a list of (label, center, radius, color); candidates a list of
+    (reflection, RFIN NF); floor is (reflection, NF) of the least RFIN NF; grids
+    are two (real axis, imaginary axis, RFIN NF) arrays, the whole plane and the
+    zoomed region.
+    """
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7.4, 3.9), dpi=100,
+                                         gridspec_kw={"width_ratios": [1, 1]})
+    floor_nf = floor[1]
+    _grid(whole)
+    _panel(whole, noise_circles[-1:], gain_circles, candidates, chosen, floor, grids[0],
+           [floor_nf + step for step in (0.1, 0.3, 0.6, 1.0)], 5, labels=False)
     for label, center, radius, color in stability:
         # Stability circles of a stable stage lie outside the chart, so they are drawn unclipped.
-        _circle(axes, center, radius, clip=False, color=color, linewidth=1.0, linestyle=":", label=label)
-    candidates = np.asarray(candidates)
-    axes.plot(candidates.real, candidates.imag, "o", markersize=3, color="0.4", label="candidates")
-    axes.plot(chosen.real, chosen.imag, "*", markersize=11, color="tab:red", label="chosen point")
-    axes.set_xlim(-1.15, 1.15)
-    axes.set_ylim(-1.15, 1.15)
-    axes.set_aspect("equal")
-    axes.axis("off")
-    axes.set_title(title, fontsize=8)
-    axes.legend(loc="lower left", fontsize=5.5, frameon=False)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110, metadata={"Description": "Generated by design/select_source.py"})
+        _circle(whole, center, radius, clip=False, color=color, linewidth=0.8, linestyle=":")
+    whole.set_xlim(-1.1, 1.1)
+    whole.set_ylim(-1.1, 1.1)
+    whole.axis("off")
+    whole.set_title("whole source plane at B", fontsize=7)
+
+    real, imaginary, _ = grids[1]
+    _grid(zoom)
+    marks = _panel(zoom, noise_circles, gain_circles, candidates, chosen, floor, grids[1],
+                   [floor_nf + step for step in (0.05, 0.1, 0.2, 0.3, 0.5, 0.8)], 5.5)
+    zoom.set_xlim(real[0], real[-1])
+    zoom.set_ylim(imaginary[0], imaginary[-1])
+    zoom.tick_params(labelsize=5.5)
+    zoom.set_title("candidates", fontsize=7)
+    bar = figure.colorbar(marks, ax=zoom, fraction=0.045, pad=0.02)
+    bar.ax.tick_params(labelsize=5.5)
+    bar.set_label("candidate RFIN NF, cascade (dB)", fontsize=6)
+
+    # one legend for both panels
+    handles = [
+        plt.Line2D([], [], color="tab:red", linewidth=0.6, label="RFIN NF contours, cascade (dB)"),
+        plt.Line2D([], [], color="tab:blue", linewidth=0.8, label="noise circles at B (dB)"),
+        plt.Line2D([], [], color="tab:green", linewidth=0.8, linestyle="--", label="available-gain circles at B"),
+        *[plt.Line2D([], [], color=color, linewidth=0.8, linestyle=":", label=label)
+          for label, _, _, color in stability],
+        plt.Line2D([], [], marker="o", linestyle="", markersize=3, color="tab:olive", label="candidates"),
+        plt.Line2D([], [], marker="X", linestyle="", markersize=5, color="tab:red",
+                   label=f"RFIN floor, {floor_nf:.2f} dB"),
+        plt.Line2D([], [], marker="*", linestyle="", markersize=8, color="tab:red", markeredgecolor="black",
+                   markeredgewidth=0.4, label="chosen point"),
+    ]
+    figure.legend(handles=handles, loc="lower center", ncol=4, fontsize=5.5, frameon=False)
+    figure.suptitle(title, fontsize=7.5)
+    figure.tight_layout(rect=(0, 0.09, 1, 0.95))
+
+    # store with a 256-colour palette to keep the file small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=100, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Description", "Generated by design/select_source.py")
+    Image.open(buffer).convert("RGB").quantize(256).save(path, pnginfo=info, optimize=True)

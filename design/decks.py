@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -12,7 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 LIMITS = ROOT / "signoff" / "cahow.limits.toml"
-IREF_FEED = ROOT / "benches" / "lib" / "iref_mirror.spice"
+IREF_FEED = "iref_mirror.spice"
+CHIP_SUPPLY = "chip_supply.spice"
+
+# nominal chip supply network ahead of the VCC pin
+SUPPLY = "lsup=1n rsup=0.3 csup=20p"
 
 # cap_cmim at the typical cap corner (capacitors_mod.lib): area and perimeter terms
 CMIM_AREA = 1.5e-15
@@ -92,10 +97,21 @@ def cmim_capacitance(width, length):
     return CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
 def _value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     number = re.match(r"([-+0-9.eE]+)([fpnum]?)", text)
-    return float(number.group(1)) * scale.get(number.group(2), 1.0)
+    return float(number.group(1)) * SCALE.get(number.group(2), 1.0)
+
+
+def _expression(text, names):
+    """Value of a brace expression of numbers, + - * / and the given names."""
+    numbers = re.sub(r"(?<![\w.])(\d+\.?\d*(?:[eE][-+]?\d+)?)([fpnum])(?![a-zA-Z])",
+                     lambda found: f"({found.group(1)}*{SCALE[found.group(2)]!r})", text)
+    if re.search(r"[^\w\s.+\-*/()]", numbers):
+        raise ValueError(f"cannot evaluate '{text}'")
+    return float(eval(numbers, {"__builtins__": {}}, names))
 
 
 def instance_parameter(path, instance, parameter):
@@ -115,15 +131,62 @@ def _replace(text, instance, parameter, value, path):
     return result
 
 
-def inductors():
+def bench_library(cells=CELLS):
+    """The benches' own blocks that go with a folder of cells."""
+    return Path(cells).parent / "benches" / "lib"
+
+
+def snapshot(folder):
+    """Copy the cells and the benches' blocks into folder; returns the copied cells folder.
+
+    A run reads its copy, so that edits made to the cells while it runs cannot mix
+    two circuits in one choice.
+    """
+    folder = Path(folder).resolve()
+    for source, target in ((CELLS, folder / "cells"), (bench_library(), bench_library(folder / "cells"))):
+        if target.exists():
+            shutil.rmtree(target)
+        target.mkdir(parents=True)
+        for path in sorted(source.glob("*.spice")):
+            shutil.copy2(path, target / path.name)
+    return folder / "cells"
+
+
+def inductors(cells=CELLS):
     """Lg, Le and Ld of the hand-written top cell."""
-    top = CELLS / "cahow_lna.spice"
+    top = Path(cells) / "cahow_lna.spice"
     return {name: instance_parameter(top, f"XL{name[1]}", "l") for name in ("lg", "le", "ld")}
 
 
-def tank():
+def dcr_rule(cells=CELLS):
+    """The top cell's nominal dcrshare and its rloss function, as (share, function of l)."""
+    path = Path(cells) / "cahow_lna.spice"
+    text = path.read_text()
+    share = re.search(r"^\.subckt\s+cahow_lna\b.*?\bdcrshare=(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    loss = re.search(r"^\.func\s+rloss\(l\)\s*\{(.+)\}\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not share or not loss:
+        raise ValueError(f"{path}: no dcrshare= on .subckt cahow_lna or no .func rloss(l)")
+    body = loss.group(1)
+    return _value(share.group(1)), lambda inductance: _expression(body, {"l": inductance})
+
+
+def inductor_dcr(cells=CELLS):
+    """Nominal DC resistance of Lg, Le and Ld, from each instance's dcr expression in the top cell."""
+    path = Path(cells) / "cahow_lna.spice"
+    share, rloss = dcr_rule(cells)
+    text = path.read_text()
+    values = {}
+    for name in ("lg", "le", "ld"):
+        found = re.search(rf"^XL{name[1]}\s.*?\bdcr=\{{(.+?)\}}", text, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise ValueError(f"{path}: no dcr={{...}} on XL{name[1]}")
+        values[name] = _expression(found.group(1), {"dcrshare": share, "rloss": rloss})
+    return values
+
+
+def tank(cells=CELLS):
     """C1, C2 and the wire load on OUT of the hand-written tank cell."""
-    path = CELLS / "cahow_tank.spice"
+    path = Path(cells) / "cahow_tank.spice"
     values = {name: cmim_capacitance(instance_parameter(path, f"X{name.upper()}", "w") * 1e6,
                                      instance_parameter(path, f"X{name.upper()}", "l") * 1e6)
               for name in ("c1", "c2")}
@@ -131,19 +194,20 @@ def tank():
     return values
 
 
-def wire_load_in():
+def wire_load_in(cells=CELLS):
     """Estimated wire load on IN, from the hand-written match cell."""
-    return instance_parameter(CELLS / "cahow_match.spice", "XCin", "c")
+    return instance_parameter(Path(cells) / "cahow_match.spice", "XCin", "c")
 
 
-def candidate_cells(match, folder):
+def candidate_cells(match, folder, cells=CELLS):
     """Copies of the match, core and top cells with the candidate's Lg, Cblk and Csh.
 
     Returns the path of the top cell. Only the three values change, so the candidate
     is the hand-written netlist itself.
     """
     folder = Path(folder).resolve()
-    source = CELLS / "cahow_match.spice"
+    cells = Path(cells).resolve()
+    source = cells / "cahow_match.spice"
     text = source.read_text()
     for instance, capacitance in (("XCblk", match.cblk), ("XCsh", match.csh)):
         side = f"{cmim_side(capacitance):.2f}u"
@@ -151,42 +215,55 @@ def candidate_cells(match, folder):
         text = _replace(text, instance, "l", side, source)
     (folder / "cahow_match.spice").write_text(text)
 
-    core = (CELLS / "cahow_core.spice").read_text()
+    core = (cells / "cahow_core.spice").read_text()
     for block in ("cahow_stage", "cahow_bias", "cahow_tank"):
-        core = core.replace(f".include {block}.spice", f".include {CELLS / block}.spice")
+        core = core.replace(f".include {block}.spice", f".include {cells / block}.spice")
     core = core.replace(".include cahow_match.spice", f".include {folder / 'cahow_match.spice'}")
     (folder / "cahow_core.spice").write_text(core)
 
-    source = CELLS / "cahow_lna.spice"
-    top = _replace(source.read_text(), "XLg", "l", f"{match.lg * 1e9:.4f}n", source)
+    # rewrite Lg in its dcr expression too, which names the inductance a second time
+    source = cells / "cahow_lna.spice"
+    lg = f"{match.lg * 1e9:.4f}n"
+    top = _replace(source.read_text(), "XLg", "l", lg, source)
+    top, count = re.subn(r"^(XLg\s.*?\bdcr=\{.*?rloss\()[^)]*(\))", lambda found: found.group(1) + lg + found.group(2),
+                         top, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise ValueError(f"{source}: expected one XLg with dcr={{...rloss(...)...}}")
     top = f".include {folder / 'cahow_core.spice'}\n" + top
     (folder / "cahow_lna.spice").write_text(top)
     return folder / "cahow_lna.spice"
 
 
-def iref_feed(node, iref):
+def iref_feed(node, iref, supply="vcc"):
     """Bench reference current into the IREF pin through the benches' PMOS mirror."""
     return (f"I{node} {node}_ref 0 {iref:g}\n"
-            f"X{node}_mirror {node} {node}_ref vcc 0 iref_mirror")
+            f"X{node}_mirror {node} {node}_ref {supply} 0 iref_mirror")
 
 
-def stage_deck(corner, folder, iref=200e-6, points=166):
+def stage_deck(corner, folder, iref=200e-6, points=166, cells=CELLS):
     """Stage two-port with its reference plane at B, S-parameters and noise vectors out."""
-    values = inductors()
+    cells = Path(cells).resolve()
+    library = bench_library(cells)
+    values = inductors(cells)
+    dcr = inductor_dcr(cells)
     deck = header(corner, "cahow stage two-port at B") + f"""
-.include {CELLS / 'ind_q10.spice'}
-.include {CELLS / 'cahow_stage.spice'}
-.include {CELLS / 'cahow_bias.spice'}
-.include {CELLS / 'cahow_tank.spice'}
-.include {IREF_FEED}
+.include {cells / 'ind_q10.spice'}
+.include {cells / 'cahow_stage.spice'}
+.include {cells / 'cahow_bias.spice'}
+.include {cells / 'cahow_tank.spice'}
+.include {library / IREF_FEED}
+.include {library / CHIP_SUPPLY}
 
 * stage, bias, tank and the off-core inductors of the top cell
 Xstage c b e 0 cahow_stage
 Xbias iref b en vcc 0 cahow_bias
-Xtank c out 0 cahow_tank
-XLe e 0 ind_q10 l={values['le']:.6g}
-XLd vcc c ind_q10 l={values['ld']:.6g}
-Vcc vcc 0 {{vdd}}
+Xtank c out vt vcc 0 cahow_tank
+XLe e 0 ind_q10 l={values['le']:.6g} dcr={dcr['le']:.6g}
+XLd vt c ind_q10 l={values['ld']:.6g} dcr={dcr['ld']:.6g}
+
+* supply through the chip's nominal network, EN and the IREF feed at the pin
+Vsource vsource 0 {{vdd}}
+Xsupply vsource vcc 0 chip_supply {SUPPLY}
 Ven en 0 {{vdd}}
 {iref_feed("iref", iref)}
 
@@ -200,10 +277,11 @@ Vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 op
-let ic = (v(vcc) - v(c)) / ({2 * np.pi * 2.44e9 * values['ld'] / 10:.9g})
+let ic = (v(vt) - v(c)) / {dcr['ld']:.9g}
 echo "ic_q1 = $&ic"
 echo "vb = $&v(b)"
 echo "vc = $&v(c)"
+echo "vt = $&v(vt)"
 sp lin {points} 0.1G 10G 1
 wrs2p stage_raw.s2p
 let fmin_db = real(NFmin)
@@ -219,28 +297,35 @@ wrdata stage_noise.txt fmin_db sopt_re sopt_im rn_ohm
     return path
 
 
-def lna_deck(corner, folder, top, iref=200e-6):
+def lna_deck(corner, folder, top, iref=200e-6, cells=CELLS):
     """Whole LNA: NF over the band from .noise with a 290 K source, S-parameters at RFIN and RFOUT."""
+    cells = Path(cells).resolve()
+    library = bench_library(cells)
     deck = header(corner, "cahow candidate LNA") + f"""
-.include {CELLS / 'ind_q10.spice'}
+.include {cells / 'ind_q10.spice'}
 .include {top}
-.include {IREF_FEED}
+.include {library / IREF_FEED}
+.include {library / CHIP_SUPPLY}
 
-Vcc vcc 0 {{vdd}}
+* Each copy has its own supply network, because a shared VCC pin would couple
+* the .sp copy's noise into the .noise copy.
+Vsource vsource 0 {{vdd}}
 Ven en 0 {{vdd}}
 
 * copy for .noise: 290 K source, noiseless load
-{iref_feed("iref1", iref)}
+Xsupply1 vsource vcc1 0 chip_supply {SUPPLY}
+{iref_feed("iref1", iref, "vcc1")}
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin1 50 dtemp={{16.85-tcorner}}
-Xnoise rfin1 rfout1 vcc 0 en iref1 cahow_lna
+Xnoise rfin1 rfout1 vcc1 0 en iref1 cahow_lna
 Rload rfout1 0 50 noisy=0
 
 * copy for .sp between 50 ohm ports
-{iref_feed("iref2", iref)}
+Xsupply2 vsource vcc2 0 chip_supply {SUPPLY}
+{iref_feed("iref2", iref, "vcc2")}
 Vport1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
-Xsp rfin2 rfout2 vcc 0 en iref2 cahow_lna
+Xsp rfin2 rfout2 vcc2 0 en iref2 cahow_lna
 .csparam Rbase=50
 
 .control

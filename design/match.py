@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from measure import cascade
+
 DESIGN_FREQUENCY = 2.44e9
 PORT_IMPEDANCE = 50.0
 INDUCTOR_Q = 10.0
@@ -17,23 +19,43 @@ BLOCK_RATIO = 0.1
 
 @dataclass
 class Match:
-    """Lg (H), Cblk and Csh (F), and the wire load at IN that the solution assumed."""
+    """Lg (H), Cblk and Csh (F), the wire load at IN that the solution assumed, and Lg's model.
+
+    dcr is Lg's DC resistance; None puts the whole loss in series at every frequency.
+    """
 
     lg: float
     cblk: float
     csh: float
     c_in: float = 0.0
     q: float = INDUCTOR_Q
+    dcr: float | None = None
 
     @property
     def feasible(self):
         return self.csh > 0
 
 
-def inductor_impedance(inductance, frequency, q=INDUCTOR_Q):
-    """Impedance of the lumped inductor model, whose series R gives Q at the design frequency."""
-    resistance = 0.0 if np.isinf(q) else 2 * np.pi * DESIGN_FREQUENCY * inductance / q
-    return resistance + 2j * np.pi * frequency * inductance
+def inductor_impedance(inductance, frequency, q=INDUCTOR_Q, dcr=None):
+    """Impedance of ind_q10: dcr in series, then L with a resistor across it.
+
+    The series form at the design frequency is exactly L with wL/q whatever dcr is.
+    """
+    omega = 2 * np.pi * frequency
+    if np.isinf(q):
+        return 1j * omega * inductance
+    reactance = 2 * np.pi * DESIGN_FREQUENCY * inductance
+    loss = reactance / q
+    dcr = loss if dcr is None else dcr
+    if not 0 <= dcr <= loss:
+        raise ValueError(f"dcr {dcr} ohm must lie from 0 to the series loss {loss} ohm")
+    rest = loss - dcr
+    if rest == 0:
+        return dcr + 1j * omega * inductance
+    parallel_r = (rest * rest + reactance * reactance) / rest
+    parallel_l = (rest * rest + reactance * reactance) / (reactance * 2 * np.pi * DESIGN_FREQUENCY)
+    branch = 1j * omega * parallel_l
+    return dcr + branch * parallel_r / (branch + parallel_r)
 
 
 def _parallel_c(impedance, capacitance, frequency):
@@ -43,7 +65,7 @@ def _parallel_c(impedance, capacitance, frequency):
 def source_impedance(match, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDANCE, r_series=0.0):
     """Impedance seen from B looking back through Csh, Cblk and Lg to the port."""
     omega = 2 * np.pi * frequency
-    z = port + r_series + inductor_impedance(match.lg, frequency, match.q)
+    z = port + r_series + inductor_impedance(match.lg, frequency, match.q, match.dcr)
     z = _parallel_c(z, match.c_in, frequency)
     z = z + 1 / (1j * omega * match.cblk)
     return _parallel_c(z, match.csh, frequency)
@@ -55,7 +77,7 @@ def input_impedance(match, z_load, frequency=DESIGN_FREQUENCY, r_series=0.0):
     z = _parallel_c(z_load, match.csh, frequency)
     z = z + 1 / (1j * omega * match.cblk)
     z = _parallel_c(z, match.c_in, frequency)
-    return z + inductor_impedance(match.lg, frequency, match.q) + r_series
+    return z + inductor_impedance(match.lg, frequency, match.q, match.dcr) + r_series
 
 
 def input_reflection(match, z_load, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDANCE, r_series=0.0):
@@ -65,21 +87,25 @@ def input_reflection(match, z_load, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDA
 
 
 def solve(z_target, frequency=DESIGN_FREQUENCY, q=INDUCTOR_Q, c_in=0.0, port=PORT_IMPEDANCE,
-          block_ratio=BLOCK_RATIO):
+          block_ratio=BLOCK_RATIO, dcr_share=None):
     """Lg, Cblk and Csh that present z_target at B.
 
     Re(1/Z) of the series branch falls monotonically as Lg grows, so Lg is found by
     bracketing, and Csh takes up the remaining susceptance. Csh can come out at or
-    below zero; the caller must check Match.feasible.
+    below zero; the caller must check Match.feasible. dcr_share is the part of Lg's
+    series loss that the model puts at DC (None for all of it).
     """
     omega = 2 * np.pi * frequency
     y_target = 1 / complex(z_target)
     if y_target.real <= 0:
         raise ValueError(f"source impedance {z_target} has no positive real part")
 
+    def dcr(lg):
+        return None if dcr_share is None or np.isinf(q) else dcr_share * 2 * np.pi * DESIGN_FREQUENCY * lg / q
+
     def branch(lg):
         cblk = 1 / (block_ratio * omega * omega * lg)
-        trial = Match(lg=lg, cblk=cblk, csh=0.0, c_in=c_in, q=q)
+        trial = Match(lg=lg, cblk=cblk, csh=0.0, c_in=c_in, q=q, dcr=dcr(lg))
         return source_impedance(trial, frequency, port), cblk
 
     def excess_conductance(lg):
@@ -91,4 +117,14 @@ def solve(z_target, frequency=DESIGN_FREQUENCY, q=INDUCTOR_Q, c_in=0.0, port=POR
     lg = brentq(excess_conductance, low, high, xtol=1e-22, rtol=1e-15)
     z_branch, cblk = branch(lg)
     csh = (y_target.imag - (1 / z_branch).imag) / omega
-    return Match(lg=lg, cblk=cblk, csh=csh, c_in=c_in, q=q)
+    return Match(lg=lg, cblk=cblk, csh=csh, c_in=c_in, q=q, dcr=dcr(lg))
+
+
+def network_s(match, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDANCE):
+    """S-parameters of Lg, the wire load at IN, Cblk and Csh, from RFIN (port 1) to B (port 2)."""
+    omega = 2 * np.pi * frequency
+    abcd = (cascade.series(inductor_impedance(match.lg, frequency, match.q, match.dcr))
+            @ cascade.shunt(1j * omega * match.c_in)
+            @ cascade.series(1 / (1j * omega * match.cblk))
+            @ cascade.shunt(1j * omega * match.csh))
+    return cascade.abcd_to_s(abcd, port)

@@ -1,12 +1,14 @@
 """Input match solver and source-point choice."""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from design import decks, match, tank
-from design.select_source import Candidate, choose
+from measure import twoport
+from design.select_source import Candidate, agrees, choose
 
 CASES = Path(__file__).resolve().parent / "cases"
 LOSSLESS = float("inf")
@@ -127,3 +129,90 @@ def test_choice_falls_back_to_least_shortfall(order):
     assert fallback
     assert chosen.name == "misses-by-0.5"
     assert "shortfall" in rule
+
+
+@pytest.mark.parametrize("dcr_share", [None, 0.0, 0.25, 0.5])
+def test_ind_q10_is_l_with_its_q_at_the_design_frequency(dcr_share):
+    inductance = 7.2e-9
+    loss = 2 * np.pi * 2.44e9 * inductance / 10
+    dcr = None if dcr_share is None else dcr_share * loss
+    assert match.inductor_impedance(inductance, 2.44e9, dcr=dcr) == pytest.approx(
+        loss + 2j * np.pi * 2.44e9 * inductance, rel=1e-12)
+
+
+def test_ind_q10_keeps_its_dc_resistance_apart():
+    # near DC only dcr is left, and below 2.44 GHz a partial dcr leaves less loss than the series form
+    inductance, dcr = 7.2e-9, 0.7
+    assert match.inductor_impedance(inductance, 1e3, dcr=dcr).real == pytest.approx(dcr, rel=1e-6)
+    assert (match.inductor_impedance(inductance, 1e9, dcr=dcr).real
+            < match.inductor_impedance(inductance, 1e9).real)
+    with pytest.raises(ValueError, match="dcr"):
+        match.inductor_impedance(inductance, 2.44e9, dcr=12.0)
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_network_two_port_presents_the_target_at_b(target):
+    network = match.solve(target, c_in=10e-15, dcr_share=0.25)
+    s = match.network_s(network)
+    gamma = (target - 50) / (target + 50)
+    assert complex(twoport.gamma_out(s, 0)) == pytest.approx(gamma, abs=1e-9)
+    assert network.dcr == pytest.approx(0.25 * 2 * np.pi * 2.44e9 * network.lg / 10, rel=1e-12)
+
+    # the two-port agrees with the impedance form at RFIN for any load at B
+    load = 30 - 80j
+    reflection = complex(twoport.gamma_in(s, (load - 50) / (load + 50)))
+    assert reflection == pytest.approx(match.input_reflection(network, load), abs=1e-9)
+
+
+def test_lossless_network_two_port_is_lossless():
+    s = match.network_s(match.solve(240 + 83j, q=LOSSLESS, c_in=10e-15))
+    assert np.conj(s.T) @ s == pytest.approx(np.eye(2), abs=1e-9)
+
+
+def test_dcr_rule_is_read_from_the_top_cell(tmp_path):
+    (tmp_path / "cahow_lna.spice").write_text((CASES / "design_top_dcr_rule.spice").read_text())
+    share, rloss = decks.dcr_rule(tmp_path)
+    assert share == 0.3333
+    assert rloss(6e-9) == pytest.approx(2 * 3.14159265 * 2.44e9 * 6e-9 / 10, rel=1e-12)
+    expected = {"lg": 6e-9, "le": 2e-9, "ld": 3.6e-9}
+    for name, dcr in decks.inductor_dcr(tmp_path).items():
+        assert dcr == pytest.approx(0.3333 * 2 * 3.14159265 * 2.44e9 * expected[name] / 10, rel=1e-12)
+
+
+def test_top_cell_without_dcr_rule_fails(tmp_path):
+    (tmp_path / "cahow_lna.spice").write_text((CASES / "design_top_no_dcr_rule.spice").read_text())
+    with pytest.raises(ValueError, match="dcrshare"):
+        decks.inductor_dcr(tmp_path)
+
+
+def test_candidate_lg_carries_its_own_dcr(tmp_path):
+    network = match.Match(lg=6.5e-9, cblk=6e-12, csh=0.4e-12)
+    top = decks.candidate_cells(network, tmp_path)
+    assert decks.inductor_dcr(tmp_path)["lg"] == pytest.approx(0.25 * 2 * np.pi * 2.44e9 * 6.5e-9 / 10, rel=1e-4)
+    assert top == tmp_path.resolve() / "cahow_lna.spice"
+
+
+def test_snapshot_holds_the_cells_and_the_bench_blocks(tmp_path):
+    cells = decks.snapshot(tmp_path)
+    assert sorted(path.name for path in cells.glob("*.spice")) == sorted(
+        path.name for path in decks.CELLS.glob("*.spice"))
+    assert (decks.bench_library(cells) / "chip_supply.spice").is_file()
+    assert decks.inductors(cells) == decks.inductors()
+
+
+def test_stage_deck_feeds_vcc_through_the_chip_network(tmp_path):
+    deck = decks.stage_deck(decks.corners()["tt"], tmp_path).read_text()
+    assert "chip_supply lsup=1n rsup=0.3 csup=20p" in deck
+    assert "Xtank c out vt vcc 0 cahow_tank" in deck
+    assert "XLd vt c ind_q10" in deck
+
+
+@pytest.mark.parametrize("nf_shift, s11_shift, agreed", [
+    (0.0, 0.0, True), (0.19, 0.9, True), (-0.19, -0.9, True),
+    (0.21, 0.0, False), (-0.21, 0.0, False), (0.0, 1.1, False), (0.0, -1.1, False)])
+def test_cascade_must_agree_with_the_whole_lna(nf_shift, s11_shift, agreed):
+    chosen = candidate("chosen", 1.9, -12.0, 12.8)
+    chosen.figures["tt"] = dict(chosen.figures["tt"], nf=[1.5, 1.52, 1.54], s11=[-14.0, -16.0, -18.0])
+    chosen.rfin = [SimpleNamespace(nf_db=nf + nf_shift, s11_db=s11 + s11_shift, gt_db=13.5)
+                   for nf, s11 in zip([1.5, 1.52, 1.54], [-14.0, -16.0, -18.0])]
+    assert agrees(chosen, "tt") is agreed
