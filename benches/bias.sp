@@ -3,20 +3,24 @@
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
 
 .param iref=200u
 .param ioff=210u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 
-* ramp the supply, then raise EN
-Vcc vcc 0 PWL(0 0 10n 0 110n {vdd})
+* ramp the supply at the source side of the chip's network, then raise EN
+Vcc vsource 0 PWL(0 0 10n 0 110n {vdd})
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 PWL(0 0 150n 0 160n {vdd} 1000n {vdd} 1010n 0)
 
-* feed the LNA from the mirror, with ammeters at VCC and IREF
+* feed the LNA from the chip's mirror at the pin, with ammeters at VCC and IREF
 Vsupply vcc vcc_pin 0
 Vfeed iref_out iref 0
 Iref ref 0 PWL(0 0 10n 0 110n {iref} 850n {iref} 860n {ioff})
 Xmirror iref_out ref vcc 0 iref_mirror
-Xdut rfin rfout vcc_pin 0 en iref cahow_lna
+Xdut rfin rfout vcc_pin 0 en iref cahow_lna dcrshare={dcrshare}
 Rs rfin 0 50
 Rl rfout 0 50
 
@@ -24,10 +28,11 @@ Rl rfout 0 50
 * (about 50 ns) would round it off.
 Istep vcc iref PWL(0 0 550n 0 551n {0.1*iref} 850n {0.1*iref} 851n 0)
 
-* feed a second LNA from an ideal source on its own supply
-Vcc2 vcc2 0 PWL(0 0 10n 0 110n {vdd})
+* feed a second LNA from an ideal source, behind its own copy of the network
+Vcc2 vsource2 0 PWL(0 0 10n 0 110n {vdd})
+Xsupply2 vsource2 vcc2 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Iideal vcc2 iref2 PWL(0 0 10n 0 110n {iref})
-Xideal rfin2 rfout2 vcc2 0 en iref2 cahow_lna
+Xideal rfin2 rfout2 vcc2 0 en iref2 cahow_lna dcrshare={dcrshare}
 Rs2 rfin2 0 50
 Rl2 rfout2 0 50
 
@@ -37,6 +42,8 @@ Rl2 rfout2 0 50
 .save @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
 
 .control
+set num_threads=1
+
 * run power-up, step and power-down, at most 1 ns a step
 tran 0.5n 1500n 0 1n
 
@@ -57,6 +64,8 @@ meas tran vbias_peak max v(iref) from=551n to=849n
 * measure Q1 and Q2 with EN low and IREF at 210 uA
 let iq1q2 = l.xdut.xle.l1#branch - @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] - @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
 meas tran ioff_q avg iq1q2 from=1400n to=1500n
+meas tran iref_off avg i(vfeed) from=1400n to=1500n
+meas tran icc_off avg i(vsupply) from=1400n to=1500n
 
 * print figures
 let supply_power_mw = vcc_on*(icc_on + iin_on)*1e3
@@ -68,6 +77,8 @@ let overshoot = 100*(vbias_peak - vbias_after)/(vbias_after - vbias_before)
 let step_overshoot_pct = overshoot*(overshoot gt 0)
 let ic_feed_error_pct = 100*abs(ic_on - ic_ideal)/ic_ideal
 let off_current_ua = ioff_q*1e6
+let off_iref_ua = iref_off*1e6
+let off_vcc_ua = icc_off*1e6
 echo "supply_power_mw = $&supply_power_mw"
 echo "ic_ma = $&ic_ma"
 echo "mirror_ratio = $&mirror_ratio"
@@ -76,4 +87,6 @@ echo "iref_headroom_v = $&iref_headroom_v"
 echo "step_overshoot_pct = $&step_overshoot_pct"
 echo "ic_feed_error_pct = $&ic_feed_error_pct"
 echo "off_current_ua = $&off_current_ua"
+echo "off_iref_ua = $&off_iref_ua"
+echo "off_vcc_ua = $&off_vcc_ua"
 .endc

@@ -3,16 +3,20 @@ cahow whole amplifier from power-up, -40 dBm at 2.44 GHz
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
 
 .param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 .param frequency=2.44e9
 * open-circuit amplitude for -40 dBm available from 50 ohm
 .param vsig={sqrt(8*50*1e-3*10**(-40/10))}
 * the bench mirror needs about 120 ns to charge its gates after the supply ramp
 .param start=300n stop=400n
 
-* supply ramp, then EN
-Vcc vcc 0 pwl(0 0 20n {vdd})
+* supply ramp at the source side of the chip's network, then EN
+Vcc vsource 0 pwl(0 0 20n {vdd})
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 pwl(0 0 30n 0 31n {vdd})
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
@@ -20,7 +24,7 @@ Xiref iref ref vcc 0 iref_mirror
 * tone through 50 ohm, 50 ohm load
 Vsrc vs 0 dc 0 sin(0 {vsig} {frequency})
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} stop={stop}

@@ -3,8 +3,11 @@ cahow two-tone intercept, 2.44 and 2.45 GHz
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
 
 .param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 .param f1=2.44e9 f2=2.45e9
 * available power of each tone (dBm), well below compression
 .param ptone=-32
@@ -13,8 +16,9 @@ cahow two-tone intercept, 2.44 and 2.45 GHz
 * starts after the bench mirror has charged its gates
 .param start=250n stop=350n
 
-* supply ramp, then EN
-Vcc vcc 0 pwl(0 0 20n {vdd})
+* supply ramp at the source side of the chip's network, then EN
+Vcc vsource 0 pwl(0 0 20n {vdd})
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 pwl(0 0 30n 0 31n {vdd})
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
@@ -23,7 +27,7 @@ Xiref iref ref vcc 0 iref_mirror
 Vtone1 vs mid dc 0 sin(0 {vtone} {f1})
 Vtone2 mid 0 dc 0 sin(0 {vtone} {f2})
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam f1={f1} f2={f2} start={start} stop={stop} ptone={ptone}

@@ -3,14 +3,19 @@ cahow noise figure over 2.400 to 2.4835 GHz
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
+.include benches/lib/op_nodeset.spice
 
 .param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 * KLU breaks .noise
 .options sparse
 .csparam tkelvin={tcorner+273.15}
 
-* supplies and IREF feed
-Vcc vcc 0 {vdd}
+* supply through the chip's network, EN and the IREF feed at the pin
+Vcc vsource 0 {vdd}
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 {vdd}
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
@@ -18,7 +23,7 @@ Xiref iref ref vcc 0 iref_mirror
 * amplifier: 50 ohm source held at 290 K, noiseless 50 ohm load
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin 50 dtemp={16.85-tcorner}
-Xdut rfin rfout vcc 0 en iref cahow_lna
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50 noisy=0
 
 * calibration pad: matched 3 dB T pad (loss exactly 2) at the circuit temperature

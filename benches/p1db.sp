@@ -3,8 +3,11 @@ cahow input 1 dB compression at 2.44 GHz, stepped levels
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
 
 .param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 .param frequency=2.44e9
 * the bench mirror needs about 120 ns to charge its gates after the supply ramp
 .param start=250n dwell=160n settle=80n edge=2n
@@ -17,8 +20,9 @@ cahow input 1 dB compression at 2.44 GHz, stepped levels
 .param t1={start+dwell} t2={start+2*dwell} t3={start+3*dwell} t4={start+4*dwell}
 .param t5={start+5*dwell} t6={start+6*dwell} tend={start+7*dwell}
 
-* supply ramp, then EN
-Vcc vcc 0 pwl(0 0 20n {vdd})
+* supply ramp at the source side of the chip's network, then EN
+Vcc vsource 0 pwl(0 0 20n {vdd})
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 pwl(0 0 30n 0 31n {vdd})
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
@@ -29,7 +33,7 @@ Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2}
 + {t6} {a5} {t6+edge} {a6} {tend} {a6})
 Bsrc vs 0 V = v(amp)*sin(2*pi*frequency*time)
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} dwell={dwell} settle={settle} tend={tend}

@@ -3,12 +3,17 @@ cahow S-parameters from 0.1 to 10 GHz
 .include cells/ind_q10.spice
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
+.include benches/lib/op_nodeset.spice
 
 .param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
 .csparam Rbase=50
 
-* supplies and IREF feed
-Vcc vcc 0 {vdd}
+* supply through the chip's network, EN and the IREF feed at the pin
+Vcc vsource 0 {vdd}
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Ven en 0 {vdd}
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
@@ -16,7 +21,7 @@ Xiref iref ref vcc 0 iref_mirror
 * 50 ohm ports at RFIN and RFOUT
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc 0 en iref cahow_lna
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance
 * replica, 2 of Q1's 22 units
 XQ2a IREF B2 E2 GND npn13G2 Nx=1  $ n = 22/2 = 11
 XQ2b IREF B2 E2 GND npn13G2 Nx=1  $ two units halve the replica's area variance
-XRE2 E2 GND GND rppd w=24u l=0.5u  $ about 8.4 ohm, 11 times Le's nominal DC resistance of 0.77 ohm
+XRE2 E2 GND GND rppd w=24u l=0.5u  $ 8.33 ohm at tt, 11 times Le's nominal DC resistance of 0.77 ohm, so I(Q1)/IREF is 11.00 at tt
 
 * diode node decoupling
 XCdec IREF GND cap_cmim w=40u l=40u  $ 2.4 pF, loop crossover 180 to 320 MHz, no overshoot at any corner
