@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sparam noise bias function p1db iip3
 
-.PHONY: all deps sim design test pytest signoff mismatch clean
+.PHONY: all deps sim design layout rules test pytest signoff mismatch crossings clean
 
 all: test
 
@@ -24,7 +24,15 @@ sim: deps
 design: deps
 	$(PYTHON) design/select_source.py
 
-test: pytest signoff
+# draw the core into build/gds/cahow_core.gds
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cahow_core.py
+
+# measure LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/cahow_core.gds
+
+test: layout rules pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
@@ -42,7 +50,12 @@ signoff: deps
 
 # 300 mismatch samples of the bias, outside CI
 mismatch: deps
-	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300 -j 6 --out build/mismatch
+	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300 -j 2 --out build/mismatch
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv
+
+# bias, sparam and noise once at the crossings of the specification's ranges, outside CI
+crossings: deps
+	$(SIGNOFF) sim benches/crossings.toml bias sparam noise --corner fast_hot_low,slow_cold_high,rc_slow_hbt_fast,rc_fast_hbt_slow --samples 0 -j 2 --out build/crossings
 
 clean:
 	rm -rf build

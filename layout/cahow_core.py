@@ -1,0 +1,577 @@
+# cahow_core layout
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the PCell library SG13_dev
+
+OUTPUT = ROOT / "build/gds/cahow_core.gds"
+
+
+class CannotDraw(Exception):
+    """Raised instead of SystemExit, which klayout -zz would end with status 0."""
+
+
+# kit layers (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "prBoundary": (189, 0),
+}
+GRID = 0.005
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {  # cut above each metal: name, size, space, enclosure below, enclosure above
+    "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5, 0.5),
+}
+
+
+# read the netlists
+def instances(name):
+    """{instance: (nodes, model, parameters)} of the hand-written cell file cells/NAME.spice."""
+    found = {}
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / f"{name}.spice").read_text())
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        found[words[0]] = (plain[:-1], plain[-1], values)
+    return found
+
+
+def micron(text):
+    """A length in um from a SPICE value such as 58.72u."""
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([unpm]?)", text.strip().lower())
+    return float(match[1]) * scale.get(match[2], 1e6)
+
+
+def group(cell, prefix, model):
+    """The instances of cell whose name starts with prefix and whose model is model, in file order."""
+    return [(name, nodes, values) for name, (nodes, kind, values) in instances(cell).items()
+            if name.upper().startswith(prefix.upper()) and kind == model]
+
+
+Q1 = group("cahow_stage", "XQ1", "npn13G2")
+Q2 = group("cahow_bias", "XQ2", "npn13G2")
+RB = group("cahow_bias", "XRB", "rhigh")
+CAPS = {key: group(cell, prefix, "cap_cmim") for key, cell, prefix in [
+    ("Cblk", "cahow_match", "XCblk"), ("Csh", "cahow_match", "XCsh"), ("C1", "cahow_tank", "XC1"),
+    ("C2", "cahow_tank", "XC2"), ("Cvt", "cahow_tank", "XCvt"), ("Cdec", "cahow_bias", "XCdec"),
+    ("Cff", "cahow_bias", "XCff")]}
+RE2 = group("cahow_bias", "XRE2", "rppd")
+RF = group("cahow_tank", "XRf", "rppd")
+MPD = group("cahow_bias", "XMpd", "sg13_lv_pmos")
+
+# start the layout
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("cahow_core")
+index = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
+made = {}
+
+
+def pcell(name, **parameters):
+    """One PCell variant of SG13_dev, drawn once for each set of parameters."""
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in made:
+        made[key] = layout.create_cell(name, "SG13_dev", dict(parameters))
+    return made[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell.dbbox().moved(x, y)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(index[layer]).insert(shape)
+    return shape
+
+
+def cuts(layer, area, size, space):
+    """Fill area with as many square cuts as fit, centred."""
+    columns = max(1, int((area.width() + space + 1e-6) // (size + space)))
+    rows = max(1, int((area.height() + space + 1e-6) // (size + space)))
+    x0 = snap(area.center().x - (columns * size + (columns - 1) * space) / 2)
+    y0 = snap(area.center().y - (rows * size + (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * (size + space), y0 + row * (size + space)
+            box(layer, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, low, high):
+    """Metal from low to high on one rectangle, with every cut between."""
+    area = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    first, last = METALS.index(low), METALS.index(high)
+    for metal in METALS[first:last + 1]:
+        box(metal, area.left, area.bottom, area.right, area.top)
+    for metal in METALS[first:last]:
+        cut, size, space, below, above = CUTS[metal]
+        margin = max(below, above)
+        cuts(cut, area.enlarged(-margin, -margin), size, space)
+
+
+def shapes(cell, layer, x=0.0, y=0.0):
+    """Boxes of one layer of a cell placed at (x, y), sorted by their lower left corner."""
+    found = {(round(s.dbbox().left, 3), round(s.dbbox().bottom, 3), round(s.dbbox().right, 3), round(s.dbbox().top, 3))
+             for s in cell.shapes(layout.layer(*layer)).each()}
+    return [pya.DBox(a + x, b + y, c + x, d + y) for a, b, c, d in sorted(found)]
+
+
+def label(text, layer, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def tie(x1, y1, x2, y2):
+    """A substrate tie: P+ Activ with contacts under Metal1."""
+    area = box("Activ", x1, y1, x2, y2)
+    box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box("Metal1", x1, y1, x2, y2)
+    cuts("Cont", area.enlarged(-0.12, -0.12), 0.16, 0.2)
+
+
+def cap_bank(units, x, y, columns=None):
+    """Identical cap_cmim units in rows of columns from (x, y) upwards, the short row lowest and left, joined by
+    plate bridges: (extent of the MIM, of the top plate, of the bottom plate)."""
+    w, l = micron(units[0][2]["w"]), micron(units[0][2]["l"])
+    if any((micron(values["w"]), micron(values["l"])) != (w, l) for _, _, values in units):
+        raise CannotDraw(f"{units[0][0]} and its kin differ in size")
+    cell = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    columns = columns or math.ceil(math.sqrt(len(units)))
+    rows = math.ceil(len(units) / columns)
+    gap = 3.0
+    inset = shapes(cell, (126, 0))[0].left - shapes(cell, (36, 0))[0].left
+    span = min(w, l, 6.0) / 2
+    for number in range(len(units)):
+        column, row = number % columns, rows - 1 - number // columns
+        left, bottom = x + column * (w + gap), y + row * (l + gap)
+        place(cell, left, bottom)
+
+        # join each unit to its left and upper neighbours
+        if column:
+            box("TopMetal1", left - gap - inset - 0.1, bottom + l / 2 - span, left + inset + 0.1, bottom + l / 2 + span)
+            box("Metal5", left - gap, bottom + l / 2 - span, left, bottom + l / 2 + span)
+        if number >= columns:
+            box("TopMetal1", left + w / 2 - span, bottom + l - inset - 0.1,
+                left + w / 2 + span, bottom + l + gap + inset + 0.1)
+            box("Metal5", left + w / 2 - span, bottom + l, left + w / 2 + span, bottom + l + gap)
+    extent = pya.DBox(x, y, x + columns * w + (columns - 1) * gap, y + rows * l + (rows - 1) * gap)
+    return extent, extent.enlarged(-inset, -inset), extent.enlarged(0.6, 0.6)
+
+
+# place the transistor array
+# Q2's units sit at the centre of Q1's in one row, all in one orientation. Bases are reached from below,
+# collectors from above and emitters through a stack in the middle, so base and collector wiring never overlap.
+npn = pcell("npn13G2", Nx=1)
+for name, _, values in Q1 + Q2:
+    if int(values.get("Nx", "1")) != 1:
+        raise CannotDraw(f"{name}: the array is drawn for Nx=1 units")
+PITCH = 6.7
+count = len(Q1) + len(Q2)
+centre = range((count - len(Q2)) // 2, (count - len(Q2)) // 2 + len(Q2))
+columns = [(number - (count - 1) / 2) * PITCH for number in range(count)]
+replica = [columns[number] for number in centre]
+stage = [x for number, x in enumerate(columns) if number not in centre]
+for x in columns:
+    place(npn, x, 0)
+left_end, right_end = columns[0] - PITCH / 2, columns[-1] + PITCH / 2
+
+# tie the substrate beside the array
+tie(left_end, -4.6, right_end, -3.9)
+tie(left_end, 4.4, right_end, 5.1)
+
+# lift Q1's emitters to the top metals
+for x in stage:
+    stack(x - 0.925, -0.785, x + 0.925, 0.77, "Metal2", "TopMetal1")
+box("TopMetal1", left_end, -1.0, right_end, 1.0)
+box("TopMetal2", left_end, -2.0, right_end, 2.0)
+for x in stage[:: 2]:
+    cuts("TopVia2", pya.DBox(x - 0.6, -0.45, x + 0.6, 0.45), 0.9, 1.06)
+
+# lead Q1's bases down to the base bus
+BASE_BUS = (-8.0, -5.0)
+for x in stage:
+    box("Metal1", x - 0.3, -2.1, x + 0.3, -1.02)
+    stack(x - 0.3, -2.1, x + 0.3, -1.6, "Metal1", "Metal2")
+    box("Metal2", x - 0.3, -5.85, x + 0.3, -1.6)
+    stack(x - 0.65, -7.15, x + 0.65, -5.85, "Metal1", "TopMetal1")
+box("TopMetal1", left_end, BASE_BUS[0], right_end, BASE_BUS[1])
+
+# lead Q1's collectors up to the collector bus
+COLLECTOR_BUS = (5.5, 8.5)
+for x in stage:
+    box("Metal1", x - 0.3, 1.01, x + 0.3, 2.1)
+    stack(x - 0.3, 1.6, x + 0.3, 2.1, "Metal1", "Metal2")
+    box("Metal2", x - 0.3, 1.6, x + 0.3, 6.35)
+    stack(x - 0.65, 6.35, x + 0.65, 7.65, "Metal2", "TopMetal1")
+box("TopMetal1", left_end, COLLECTOR_BUS[0], right_end, COLLECTOR_BUS[1])
+
+# join Q2's units and lead them down
+# The base goes on Metal2, the emitter on Metal3 and the collector on Metal4.
+first, last = replica[0], replica[-1]
+box("Metal1", first - 0.975, -1.26, last + 0.975, -1.02)
+box("Metal1", first - 0.925, 1.01, last + 0.925, 1.25)
+box("Metal2", first - 0.925, -0.785, last + 0.925, 0.77)
+middle = (first + last) / 2
+B2_X, E2_X, IREF_X = middle - 1.5, middle - 0.3, middle + 0.9
+box("Metal1", B2_X, -2.1, B2_X + 0.6, -1.02)
+stack(B2_X, -2.1, B2_X + 0.6, -1.6, "Metal1", "Metal2")
+stack(E2_X, -0.3, E2_X + 0.6, 0.3, "Metal2", "Metal3")
+box("Metal1", IREF_X, 1.01, IREF_X + 0.6, 2.6)
+stack(IREF_X, 2.0, IREF_X + 0.6, 2.6, "Metal1", "Metal4")
+
+
+def between_columns(left, right, width):
+    """The middle of the widest gap between array columns inside (left, right), for a strap of width."""
+    edges = sorted([left, right] + [x for x in columns if left < x < right])
+    gap = max(zip(edges, edges[1:]), key=lambda pair: pair[1] - pair[0])
+    if gap[1] - gap[0] < width + 3.0:
+        raise CannotDraw(f"no room for a {width} um strap between columns in ({left}, {right})")
+    return (gap[0] + gap[1]) / 2
+
+
+# place the base feed resistors
+# RB and the RB2 segments are one row of identical rhigh units in the order dummy, RB, RB2a to RB2k,
+# dummy. RB lines up with a Q1 base stack, so that its upper end meets the base bus there.
+sizes = {(values["w"], values["l"]) for _, _, values in RB}
+if len(sizes) != 1:
+    raise CannotDraw("RB and RB2 must be identical rhigh units")
+(segment_w, segment_l), = sizes
+rhigh = pcell("rhigh", w=segment_w, l=segment_l)
+rhigh_pitch = micron(segment_w) + 1.0
+feed = next(x for x in stage if x > middle)
+row_x = feed - micron(segment_w) / 2 - rhigh_pitch
+row_y = -10.0 - shapes(rhigh, (8, 2))[-1].top
+segments = len(RB)
+positions = [row_x + number * rhigh_pitch for number in range(segments + 2)]
+for x in positions:
+    place(rhigh, x, row_y)
+lower_pad = shapes(rhigh, (8, 2), 0, row_y)[0]
+upper_pad = shapes(rhigh, (8, 2), 0, row_y)[-1]
+pad_left, pad_right = lower_pad.left, lower_pad.right
+
+
+def pad(number, upper):
+    """Metal1 pad of the rhigh unit at position number."""
+    source = upper_pad if upper else lower_pad
+    return pya.DBox(positions[number] + pad_left, source.bottom, positions[number] + pad_right, source.top)
+
+
+# join RB to the base stack
+lower, upper = pad(1, False), pad(1, True)
+box("Metal1", feed - 0.3, upper.bottom, feed + 0.3, -7.15)
+
+# chain the RB2 segments
+box("Metal1", pad(1, False).left, lower.bottom, pad(2, False).right, lower.top)
+for number in range(2, segments):
+    upper_side = (number - 2) % 2 == 0
+    box("Metal1", pad(number, upper_side).left, pad(number, upper_side).bottom,
+        pad(number + 1, upper_side).right, pad(number, upper_side).top)
+chain_end = pad(segments, (segments - 2) % 2 == 0)
+
+# tie the dummies to ground
+for number, side in ((0, -1), (segments + 1, 1)):
+    x_tie = positions[number] + (pad_left - 1.9 if side < 0 else pad_right + 1.1)
+    tie(x_tie, lower_pad.bottom, x_tie + 0.8, upper_pad.top)
+    for upper_side in (False, True):
+        one = pad(number, upper_side)
+        box("Metal1", min(one.left, x_tie), one.bottom, max(one.right, x_tie + 0.8), one.top)
+dummy_ties = (positions[0] + pad_left - 1.9, positions[-1] + pad_right + 1.1)
+
+# run the replica base B2 on Metal2
+B2_Y = (upper_pad.top + 0.5, upper_pad.top + 1.0)
+box("Metal2", B2_X, B2_Y[0], B2_X + 0.6, -1.6)
+box("Metal1", chain_end.left, chain_end.bottom, chain_end.right, B2_Y[1])
+stack(chain_end.left, B2_Y[0], chain_end.right, B2_Y[1], "Metal1", "Metal2")
+
+# place the replica ballast RE2
+(_, _, re2_values), = RE2
+re2 = pcell("rppd", w=re2_values["w"], l=re2_values["l"])
+re2_x = dummy_ties[0] + 1.6
+re2_top = lower_pad.bottom - 3.0
+re2_strips = shapes(re2, (8, 2))
+re2_y = re2_top - re2_strips[-1].top
+place(re2, re2_x, re2_y)
+re2_low, re2_high = (strip.moved(re2_x, re2_y) for strip in re2_strips)
+ground_tie_y = re2_y - 0.61 - 0.6
+tie(dummy_ties[0], ground_tie_y - 0.7, max(dummy_ties[1] + 0.8, re2_low.right), ground_tie_y)
+box("Metal1", re2_low.left, ground_tie_y - 0.35, re2_low.right, re2_low.top)
+for x_tie in dummy_ties:
+    stack(x_tie, lower_pad.bottom - 0.6, x_tie + 0.8, lower_pad.bottom, "Metal1", "Metal2")
+    box("Metal2", x_tie, ground_tie_y - 0.7, x_tie + 0.8, lower_pad.bottom)
+    stack(x_tie, ground_tie_y - 0.7, x_tie + 0.8, ground_tie_y, "Metal1", "Metal2")
+
+# lead the replica emitter E2 to RE2
+box("Metal3", E2_X, re2_high.bottom, E2_X + 0.6, 0.3)
+box("Metal3", E2_X, re2_high.bottom, re2_high.left + 0.8, re2_high.top)
+stack(re2_high.left, re2_high.bottom - 0.1, re2_high.left + 0.8, re2_high.top + 0.1, "Metal1", "Metal3")
+
+# run IREF on Metal4 to RB and RB2
+IREF_Y = (ground_tie_y - 5.0, ground_tie_y - 4.4)
+box("Metal4", IREF_X, IREF_Y[0], IREF_X + 0.6, 2.6)
+riser = (lower.left + lower.right) / 2 + rhigh_pitch / 2 - 0.3
+box("Metal1", riser, lower.bottom - 1.0, riser + 0.6, lower.top)
+stack(riser, lower.bottom - 1.0, riser + 0.6, lower.bottom - 0.4, "Metal1", "Metal4")
+box("Metal4", riser, IREF_Y[0], riser + 0.6, lower.bottom - 0.4)
+
+# place Cff across RB2
+cff, cff_top, cff_bottom = cap_bank(CAPS["Cff"], dummy_ties[1] + 4.0, B2_Y[0] - 3.0 - micron(CAPS["Cff"][0][2]["l"]))
+cff_x = cff.center().x
+box("Metal2", B2_X, B2_Y[0], cff_x + 0.65, B2_Y[1])
+stack(cff_x - 0.65, B2_Y[0] - 0.4, cff_x + 0.65, B2_Y[1] + 0.4, "Metal2", "Metal5")
+box("Metal5", cff_x - 0.65, cff_bottom.top - 0.1, cff_x + 0.65, B2_Y[1] + 0.4)
+
+# join IREF to the top plates of Cff and Cdec
+box("Metal4", IREF_X, IREF_Y[0], cff.right + 1.0, IREF_Y[1])
+iref_top = IREF_Y[1] + 0.35
+stack(cff_x - 0.65, iref_top - 1.3, cff_x + 0.65, iref_top, "Metal4", "TopMetal1")
+box("TopMetal1", cff_x - 1.0, iref_top - 1.3, cff_x + 1.0, cff_top.bottom + 0.1)
+cdec, cdec_top, cdec_bottom = cap_bank(CAPS["Cdec"], re2_x, iref_top - 1.3 - 4.0 - micron(CAPS["Cdec"][0][2]["l"]))
+cdec_x = snap(cdec.center().x)
+stack(cdec_x - 0.65, iref_top - 1.3, cdec_x + 0.65, iref_top, "Metal4", "TopMetal1")
+box("TopMetal1", cdec_x - 1.0, cdec_top.top - 0.1, cdec_x + 1.0, iref_top)
+
+# ground RE2's tie through Cdec's bottom plate
+strap = dummy_ties[0] + 2.0
+stack(strap, ground_tie_y - 0.7, strap + 1.3, ground_tie_y, "Metal1", "Metal5")
+box("Metal5", strap, cdec_bottom.top - 0.1, strap + 1.3, ground_tie_y)
+
+# place the enable switch Mpd
+# The PCell leaves its fingers apart. The drains (GND) are joined by a Metal1 bar below, the
+# sources (IREF) by a Metal2 bar across the middle and the gates by a poly bar along the top.
+(_, _, mpd_values), = MPD
+mpd = pcell("pmos", w=mpd_values["w"], l=mpd_values["l"], ng=int(mpd_values["ng"]))
+mpd_x, mpd_y = cff.right + 8.0, IREF_Y[1] + 3.0
+place(mpd, mpd_x, mpd_y)
+strips = [strip.moved(mpd_x, mpd_y) for strip in shapes(mpd, (8, 0))]
+active = pya.DBox()
+for part in shapes(mpd, (1, 0), mpd_x, mpd_y):
+    active += part
+fingers = [finger for finger in shapes(mpd, (5, 0), mpd_x, mpd_y) if finger.height() > active.height()]
+drains, sources = strips[0::2], strips[1::2]
+for strip in drains:
+    box("Metal1", strip.left, active.bottom - 0.55, strip.right, strip.top)
+box("Metal1", drains[0].left, active.bottom - 0.85, drains[-1].right, active.bottom - 0.55)
+source_y = active.center().y
+for strip in sources:
+    box("Metal1", strip.center().x - 0.145, source_y - 0.25, strip.center().x + 0.145, source_y + 0.25)
+    cuts("Via1", pya.DBox(strip.center().x - 0.095, source_y - 0.095, strip.center().x + 0.095, source_y + 0.095),
+         0.19, 0.29)
+box("Metal2", sources[0].left - 0.1, source_y - 0.25, active.right + 2.6, source_y + 0.25)
+gate = box("GatPoly", fingers[0].left, active.top + 0.1, fingers[-1].right, active.top + 0.62)
+box("Metal1", gate.left, gate.top - 0.37, gate.right, gate.top - 0.11)
+cuts("Cont", pya.DBox(gate.left + 0.07, gate.top - 0.33, gate.right - 0.07, gate.top - 0.15), 0.16, 0.2)
+
+# tie Mpd's well to IREF
+well_tie = box("Activ", active.right + 1.0, active.bottom + 1.0, active.right + 2.0, active.top - 1.0)
+box("NWell", active.right - 0.2, active.bottom - 0.31, well_tie.right + 0.4, active.top + 0.31)
+box("Metal1", well_tie.left, well_tie.bottom, well_tie.right, well_tie.top)
+cuts("Cont", well_tie.enlarged(-0.12, -0.12), 0.16, 0.2)
+stack(well_tie.left, source_y - 0.25, well_tie.right, source_y + 0.25, "Metal1", "Metal2")
+
+# join Mpd's source to the IREF line
+source_tap = snap(sources[len(sources) // 2].center().x)
+box("Metal2", source_tap - 0.3, IREF_Y[0], source_tap + 0.3, source_y)
+stack(source_tap - 0.3, IREF_Y[0], source_tap + 0.3, IREF_Y[1], "Metal2", "Metal4")
+box("Metal4", cff.right, IREF_Y[0], source_tap + 0.3, IREF_Y[1])
+
+# place Csh on the base bus
+E_PATH = (-6.5, -2.5)
+csh_w, csh_l = (micron(CAPS["Csh"][0][2][key]) for key in ("w", "l"))
+csh, csh_top, csh_bottom = cap_bank(CAPS["Csh"], E_PATH[0] - 3.0 - csh_w, BASE_BUS[0] - 3.0 - csh_l)
+box("TopMetal1", csh.center().x - 2.5, csh_top.top - 0.1, csh.center().x + 2.5, BASE_BUS[0] + 0.1)
+strap = between_columns(csh_bottom.left, csh_bottom.right, 2.5)
+box("Metal5", strap - 1.25, csh_bottom.top - 0.1, strap + 1.25, -3.9)
+stack(strap - 1.25, -4.6, strap + 1.25, -3.9, "Metal1", "Metal5")
+
+# place Cblk with its bottom plate under the base bus
+cblk_w, cblk_l = (micron(CAPS["Cblk"][0][2][key]) for key in ("w", "l"))
+cblk, cblk_top, cblk_bottom = cap_bank(CAPS["Cblk"], csh_bottom.left - 3.0 - cblk_w, BASE_BUS[0] - 3.0 - cblk_l)
+inside = [x for x in columns if cblk.left + cblk_w / 4 < x < cblk.right - cblk_w / 4]
+box("Metal5", inside[0] - PITCH / 2, cblk_bottom.top - 0.1, inside[-1] + PITCH / 2, BASE_BUS[1] - 0.3)
+for x_left, x_right in zip(inside, inside[1:]):
+    cuts("TopVia1", pya.DBox(x_left + 1.3, BASE_BUS[0] + 0.45, x_right - 1.3, BASE_BUS[1] - 0.45), 0.42, 0.42)
+
+# lead E down to its pin
+box("TopMetal2", E_PATH[0], -2.0, E_PATH[1], cblk.bottom)
+
+# place the tank capacitors and Rf
+# C2, C1 and Rf sit in a row above the collector bus. The bypass Cvt stands in rows above them, or
+# around them when they fit beside its short lowest row.
+tank_y = COLLECTOR_BUS[1] + 3.0
+cvt_w, cvt_l = (micron(CAPS["Cvt"][0][2][key]) for key in ("w", "l"))
+c2_w, c2_l = (micron(CAPS["C2"][0][2][key]) for key in ("w", "l"))
+c1_w, c1_l = (micron(CAPS["C1"][0][2][key]) for key in ("w", "l"))
+(_, _, rf_values), = RF
+rf = pcell("rppd", w=rf_values["w"], l=rf_values["l"])
+rf_strips = shapes(rf, (8, 2))
+tank_width = 0.6 + c2_w + 7.0 + c1_w + 6.0 + rf_strips[0].width() + 4.0
+tank_height = max(c2_l, c1_l, c2_l / 2 + 8.0 + rf_strips[-1].top + 2.6) + 4.0
+cvt_units = len(CAPS["Cvt"])
+cvt_columns = math.ceil(math.sqrt(cvt_units))
+cvt_rows = math.ceil(cvt_units / cvt_columns)
+short_row = cvt_units - (cvt_rows - 1) * cvt_columns
+beside = (cvt_columns - short_row) * (cvt_w + 3.0) >= tank_width and cvt_l >= tank_height
+tank_x = cblk.left + (short_row * (cvt_w + 3.0) if beside else 0.0)
+cvt_y = tank_y if beside else tank_y + tank_height
+cvt, cvt_top, cvt_bottom = cap_bank(CAPS["Cvt"], cblk.left, cvt_y, cvt_columns)
+c2, c2_top, c2_bottom = cap_bank(CAPS["C2"], tank_x + 0.6, tank_y)
+c1, c1_top, c1_bottom = cap_bank(CAPS["C1"], c2_bottom.right + 7.0, tank_y)
+if c1.right > right_end:
+    raise CannotDraw("C1 overhangs the collector bus")
+
+# join C1's top plate to the collector bus
+box("TopMetal1", c1_top.left + 1.0, COLLECTOR_BUS[1] - 0.1, c1_top.right - 1.0, c1_top.bottom + 0.1)
+
+# join C1's bottom plate to C2's top plate at OUT
+out_y = c2.center().y
+box("Metal5", c1.left - 5.0, out_y - 4.0, c1_bottom.left + 0.1, out_y + 4.0)
+cuts("TopVia1", pya.DBox(c1.left - 4.9, out_y - 3.9, c1.left - 3.1, out_y + 3.9), 0.42, 0.42)
+box("TopMetal1", c2_top.right - 0.1, out_y - 4.0, c1.left - 2.6, out_y + 4.0)
+cuts("TopVia2", pya.DBox(c2_top.right + 0.5, out_y - 3.5, c1.left - 3.6, out_y + 3.5), 0.9, 1.06)
+box("TopMetal2", c2_top.right + 0.4, out_y - 4.0, c1.left - 3.1, out_y + 4.0)
+
+# ground C2 on the tie above the array
+strap = between_columns(max(c2_bottom.left, left_end), min(c2_bottom.right, right_end), 2.5)
+box("Metal5", strap - 1.25, 4.4, strap + 1.25, c2_bottom.bottom + 0.1)
+stack(strap - 1.25, 4.4, strap + 1.25, 5.1, "Metal1", "Metal5")
+
+# place Rf beside C1 and lead VT up to the nearest row of Cvt above it
+rf_x, rf_y = c1_bottom.right + 6.0, out_y + 8.0
+place(rf, rf_x, rf_y)
+rf_low, rf_high = (strip.moved(rf_x, rf_y) for strip in rf_strips)
+vt_x = rf_low.left
+short_right = cvt.left + short_row * (cvt_w + 3.0) - 3.0
+vt_row = 0 if vt_x + 2.0 < short_right - 1.0 else 1
+if rf_high.right + 2.0 > cvt.right or vt_row >= cvt_rows:
+    raise CannotDraw("Rf does not fit under the bypass bank")
+box("Metal1", vt_x, rf_low.bottom - 2.6, vt_x + 2.0, rf_low.top)
+stack(vt_x, rf_low.bottom - 2.6, vt_x + 2.0, rf_low.bottom - 0.6, "Metal1", "TopMetal1")
+box("TopMetal1", vt_x, rf_low.bottom - 2.6, vt_x + 2.0, cvt_y + vt_row * (cvt_l + 3.0) + cvt_l / 2)
+
+# draw the ground ring
+# A substrate tie with Metal1 to Metal5 above it runs round the core, so every route that leaves
+# the core crosses it on TopMetal1 or TopMetal2.
+RING = 2.5
+inner = top.dbbox().enlarged(2.0, 2.0)
+outer = inner.enlarged(RING, RING)
+
+
+def sides(corners):
+    """The ring's four sides, the upright ones running into the corners only when corners is true."""
+    low, high = (outer.bottom, outer.top) if corners else (inner.bottom, inner.top)
+    return [(outer.left, outer.bottom, outer.right, inner.bottom), (outer.left, inner.top, outer.right, outer.top),
+            (outer.left, low, inner.left, high), (inner.right, low, outer.right, high)]
+
+
+# Metal and contacts stop short of the corners on the upright sides, where two cut arrays would overlap.
+for x1, y1, x2, y2 in sides(corners=False):
+    stack(x1, y1, x2, y2, "Metal1", "Metal5")
+    cuts("Cont", pya.DBox(x1 + 0.32, y1 + 0.32, x2 - 0.32, y2 - 0.32), 0.16, 0.2)
+for x1, y1, x2, y2 in sides(corners=True):
+    box("Activ", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    box("pSD", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+# strap the ties to the ring
+for y1, y2 in ((-4.6, -3.9), (4.4, 5.1)):
+    box("Metal1", inner.left, y1, left_end, y2)
+    box("Metal1", right_end, y1, inner.right, y2)
+box("Metal1", drains[0].left, active.bottom - 0.85, inner.right, active.bottom - 0.55)
+box("Metal5", cdec.center().x - 2.0, inner.bottom, cdec.center().x + 2.0, cdec_bottom.bottom + 0.1)
+for row in range(cvt_rows):
+    middle_y = cvt_y + row * (cvt_l + 3.0) + cvt_l / 2
+    box("Metal5", inner.left - 0.1, middle_y - 3.0, cvt_bottom.left + 0.1, middle_y + 3.0)
+
+
+def pin(name, side, centre, width=10.0):
+    """A TopMetal2 pad across the ring at the given place along one side, labelled with the port."""
+    middle_x = {"left": outer.left + RING / 2, "right": outer.right - RING / 2}.get(side, centre)
+    middle_y = {"bottom": outer.bottom + RING / 2, "top": outer.top - RING / 2}.get(side, centre)
+    along, across = (width, 6.0) if side in ("top", "bottom") else (6.0, width)
+    pad = box("TopMetal2", middle_x - along / 2, middle_y - across / 2, middle_x + along / 2, middle_y + across / 2)
+    label(name, "TopMetal2", middle_x, middle_y)
+    return pad
+
+
+# bring IN out on the left
+in_y = cblk.center().y
+box("TopMetal1", outer.left + 0.2, in_y - 5.0, cblk_top.left + 0.1, in_y + 5.0)
+pin("IN", "left", in_y)
+cuts("TopVia2", pya.DBox(outer.left + 0.7, in_y - 4.5, outer.left + 2.8, in_y + 4.5), 0.9, 1.06)
+
+# bring E out below
+box("TopMetal2", E_PATH[0], outer.bottom + 1.0, E_PATH[1], cblk.bottom)
+pin("E", "bottom", sum(E_PATH) / 2)
+
+# bring C out on the right
+box("TopMetal1", right_end, COLLECTOR_BUS[0], outer.right - 0.2, COLLECTOR_BUS[1])
+pin("C", "right", sum(COLLECTOR_BUS) / 2)
+cuts("TopVia2", pya.DBox(outer.right - 2.8, COLLECTOR_BUS[0] + 0.5, outer.right - 0.7, COLLECTOR_BUS[1] - 0.5),
+     0.9, 1.06)
+
+# bring VT out on top
+vt_pin = cvt.left + cvt_w / 2
+box("TopMetal1", vt_pin - 5.0, cvt_top.top - 0.1, vt_pin + 5.0, outer.top - 0.2)
+pin("VT", "top", vt_pin)
+cuts("TopVia2", pya.DBox(vt_pin - 4.5, outer.top - 2.8, vt_pin + 4.5, outer.top - 0.7), 0.9, 1.06)
+
+# bring OUT out on the right
+box("TopMetal2", c2_top.right + 0.4, out_y - 4.0, outer.right - 1.0, out_y)
+pin("OUT", "right", out_y - 2.0)
+
+# bring VCC out on the right
+vcc_x = rf_high.right - 2.0
+box("Metal1", vcc_x, rf_high.bottom, rf_high.right, rf_high.top + 2.6)
+stack(vcc_x, rf_high.top + 0.6, rf_high.right, rf_high.top + 2.6, "Metal1", "TopMetal2")
+box("TopMetal2", vcc_x, rf_high.top + 0.6, outer.right - 1.0, rf_high.top + 4.6)
+pin("VCC", "right", rf_high.top + 2.6)
+
+# bring GND out below
+ground_x = cblk.center().x
+pin("GND", "bottom", ground_x)
+stack(ground_x - 4.0, outer.bottom, ground_x + 4.0, inner.bottom, "Metal5", "TopMetal2")
+
+# bring IREF out below
+iref_x = (cdec_bottom.right + mpd_x) / 2
+stack(iref_x - 1.0, IREF_Y[0] - 0.7, iref_x + 1.0, IREF_Y[1] + 0.7, "Metal4", "TopMetal2")
+box("Metal4", cff.right, IREF_Y[0], iref_x + 1.0, IREF_Y[1])
+box("TopMetal2", iref_x - 2.0, outer.bottom + 1.0, iref_x + 2.0, IREF_Y[1] + 0.7)
+pin("IREF", "bottom", iref_x, 6.0)
+
+# bring EN out below
+en_x = well_tie.right + 3.0
+box("Metal1", gate.left, gate.top - 0.37, en_x + 1.0, gate.top - 0.11)
+stack(en_x - 1.0, gate.top - 1.8, en_x + 1.0, gate.top + 0.2, "Metal1", "TopMetal2")
+box("TopMetal2", en_x - 1.0, outer.bottom + 1.0, en_x + 1.0, gate.top + 0.2)
+pin("EN", "bottom", en_x, 6.0)
+
+# write the GDS
+box("prBoundary", outer.left, outer.bottom, outer.right, outer.top)
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUTPUT))
+print(f"cahow_core.py: wrote {OUTPUT.relative_to(ROOT)}")
