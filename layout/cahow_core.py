@@ -453,7 +453,7 @@ out_y = c2.center().y
 box("Metal5", c1.left - 5.0, out_y - 4.0, c1_bottom.left + 0.1, out_y + 4.0)
 cuts("TopVia1", pya.DBox(c1.left - 4.9, out_y - 3.9, c1.left - 3.1, out_y + 3.9), 0.42, 0.42)
 box("TopMetal1", c2_top.right - 0.1, out_y - 4.0, c1.left - 2.6, out_y + 4.0)
-cuts("TopVia2", pya.DBox(c2_top.right + 0.5, out_y - 3.5, c1.left - 3.6, out_y + 3.5), 0.9, 1.06)
+cuts("TopVia2", pya.DBox(c2_top.right + 0.9, out_y - 3.5, c1.left - 3.6, out_y + 3.5), 0.9, 1.06)
 box("TopMetal2", c2_top.right + 0.4, out_y - 4.0, c1.left - 3.1, out_y + 4.0)
 
 # ground C2 on the tie above the array
