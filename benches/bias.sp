@@ -39,7 +39,13 @@ Rl2 rfout2 0 50
 * save what the measures use
 .save v(vcc) v(iref) v(xdut.c) i(vsupply) i(vfeed)
 .save l.xdut.xld.l1#branch l.xdut.xle.l1#branch l.xideal.xld.l1#branch
-.save @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
+.save v(xdut.xcore.xbias_e2) v(re2copy)
+
+* Q2's two units are merged and renumbered in the extracted core, so its emitter
+* current is read as V(E2) over a copy of RE2 (same rppd size) that carries 1 mA at
+* the same corner. xbias_e2 is E2's name in the extracted core.
+Ire2copy 0 re2copy 1m
+XRE2copy re2copy 0 0 rppd w=24u l=0.5u
 
 .control
 set num_threads=1
@@ -62,7 +68,7 @@ meas tran vbias_after avg v(iref) from=800n to=849n
 meas tran vbias_peak max v(iref) from=551n to=849n
 
 * measure Q1 and Q2 with EN low and IREF at 210 uA
-let iq1q2 = l.xdut.xle.l1#branch - @q.xdut.xcore.xbias.xq2a.qnpn13g2[ie] - @q.xdut.xcore.xbias.xq2b.qnpn13g2[ie]
+let iq1q2 = l.xdut.xle.l1#branch + v(xdut.xcore.xbias_e2)/(v(re2copy)/1m)
 meas tran ioff_q avg iq1q2 from=1400n to=1500n
 meas tran iref_off avg i(vfeed) from=1400n to=1500n
 meas tran icc_off avg i(vsupply) from=1400n to=1500n

@@ -39,20 +39,4 @@ XCdec IREF GND cap_cmim w=40u l=40u  $ 2.4 pF, loop crossover 180 to 320 MHz, no
 * left unconnected inside this block.
 XMpd GND EN IREF IREF sg13_lv_pmos w=200u l=0.13u ng=20 as=34p ad=37.4p ps=206.8u pd=227.5u  $ sinks 210 uA at 0.45 V at slow_hot, Q1 and Q2 then carry 0.32 uA
 
-* wire loads
-XCwbias IREF GND cparasitic c=30f  $ pin to Q2, RB, RB2, Cdec and Mpd
-XCwb B GND cparasitic c=3f  $ RB to Q1's base run
-XCwb2 B2 GND cparasitic c=3f  $ RB2 and Cff to Q2's base
-XCwe2 E2 GND cparasitic c=3f  $ Q2's emitters to RE2
-XCwen EN GND cparasitic c=10f  $ pin to Mpd gate
-XCw1 n1 GND cparasitic c=0.5f  $ segment jumpers
-XCw2 n2 GND cparasitic c=0.5f
-XCw3 n3 GND cparasitic c=0.5f
-XCw4 n4 GND cparasitic c=0.5f
-XCw5 n5 GND cparasitic c=0.5f
-XCw6 n6 GND cparasitic c=0.5f
-XCw7 n7 GND cparasitic c=0.5f
-XCw8 n8 GND cparasitic c=0.5f
-XCw9 n9 GND cparasitic c=0.5f
-XCw10 n10 GND cparasitic c=0.5f
 .ends cahow_bias

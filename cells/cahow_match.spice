@@ -6,5 +6,4 @@
 * -10 dB at every corner, it gives the whole LNA the lowest noise figure.
 XCblk IN B cap_cmim w=62.72u l=62.72u  $ design run's choice, 5.91 pF, a tenth of Lg's reactance, blocks DC at RFIN
 XCsh B GND cap_cmim w=15.65u l=15.65u  $ design run's choice, 370 fF, steps the 63 ohm series branch up to 202 ohm at B
-XCin IN GND cparasitic c=10f  $ TopMetal run from the IN pin to Cblk
 .ends cahow_match

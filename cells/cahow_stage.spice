@@ -26,11 +26,7 @@ XQ1t C B E GND npn13G2 Nx=1  $ unit 20 of 22, 0.1 mA
 XQ1u C B E GND npn13G2 Nx=1  $ unit 21 of 22, 0.1 mA
 XQ1v C B E GND npn13G2 Nx=1  $ unit 22 of 22, 0.1 mA
 
-* estimated wire loads
-XCb B GND cparasitic c=15f  $ base bus along the 22 units and the run to Cblk, Csh and RB
-XCc C GND cparasitic c=15f  $ collector bus and the TopMetal run to the C pin
-XCe E GND cparasitic c=15f  $ emitter bus and the run to the E pin
-* Each fF from B to C costs about 0.1 dB of S21 at slow_hot through Miller feedback, so the
-* base and collector buses run side by side and never cross.
-XCbc B C cparasitic c=3f  $ edge coupling of the two buses
+* The wiring comes from the drawn core's extraction. Each fF from B to C costs about
+* 0.1 dB of S21 at slow_hot through Miller feedback, so the base and collector buses
+* run side by side and never cross.
 .ends cahow_stage

@@ -7,7 +7,6 @@
 * 2.44 GHz with the nominal supply network.
 XC1 C OUT cap_cmim w=37.43u l=37.43u  $ 2.108 pF, series arm of the tap
 XC2 OUT GND cap_cmim w=30.19u l=30.19u  $ 1.372 pF, shunt arm of the tap
-XCout OUT GND cparasitic c=10f  $ run from the tap to the OUT pin
 
 * tank supply node
 * Ld returns to VT, which the bypass holds at RF ground, and Rf feeds VT from VCC.

@@ -185,18 +185,28 @@ def inductor_dcr(cells=CELLS):
 
 
 def tank(cells=CELLS):
-    """C1, C2 and the wire load on OUT of the hand-written tank cell."""
+    """C1 and C2 of the hand-written tank cell.
+
+    The schematic holds no wire loads since the core is drawn, so the wiring on OUT
+    is left out here and comes back only in the extracted runs.
+    """
     path = Path(cells) / "cahow_tank.spice"
     values = {name: cmim_capacitance(instance_parameter(path, f"X{name.upper()}", "w") * 1e6,
                                      instance_parameter(path, f"X{name.upper()}", "l") * 1e6)
               for name in ("c1", "c2")}
-    values["c_out"] = instance_parameter(path, "XCout", "c")
     return values
 
 
 def wire_load_in(cells=CELLS):
-    """Estimated wire load on IN, from the hand-written match cell."""
-    return instance_parameter(Path(cells) / "cahow_match.spice", "XCin", "c")
+    """Wire load on IN written in the match cell, or zero where it has none.
+
+    The drawn core's wiring replaces the schematic's estimate, so the design run
+    sees none and the extracted runs carry it.
+    """
+    path = Path(cells) / "cahow_match.spice"
+    if not re.search(r"^XCin\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        return 0.0
+    return instance_parameter(path, "XCin", "c")
 
 
 def candidate_cells(match, folder, cells=CELLS):
