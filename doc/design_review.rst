@@ -137,3 +137,96 @@ reading of the plan.
      - The model's error will be the absolute difference in dB.
      - Not built yet. The rule stands in the model's row of
        ``signoff/pending``.
+
+Second round: the first cut
+---------------------------
+
+The first cut was then read as a designer reads it at a review, from its
+netlists, its benches and the waveforms of its runs, and variants of the benches
+were run on a copy. One reviewer who had no part in the plan read the repaired
+plan and added S5. Failing cases are the first cut's, on the schematic with
+estimated wire loads. S4 and M3 belong to the model and the IIP3 levels, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The tank's RF current returned through the bench's ideal VCC. Fed
+       through 2 nH and 0.3 ohm with 20 pF at the pin, K fell from 1.205 to
+       0.86 at tt, from a pin resonance near 0.8 GHz.
+     - high
+     - The tank has its own supply node VT inside the core, held at RF ground
+       by a 50 pF cap_cmim bypass and fed from VCC by a 10 ohm rppd. Every
+       bench feeds VCC through the chip's network, nominally 1 nH, 0.3 ohm and
+       20 pF.
+     - Rows ``stability_k_supply``, ``stability_delta_supply`` and
+       ``s21_supply`` over lsup of 0 and 2 nH and csup of 0, 20 and 100 pF,
+       every corner, on the extracted core.
+   * - S2
+     - The inductor model's fixed series resistor gave Le 3.07 ohm at DC, and
+       RE2 was 11 times that. With 0.6 ohm the mirror ratio moved from 11.0 to
+       12.35 and the supply power at tt from 2.87 to 3.19 mW.
+     - high
+     - ``ind_q10`` takes its DC resistance dcr apart from its Q of 10 at
+       2.44 GHz. The nominal dcr is a quarter of the 2.44 GHz series loss, and
+       RE2 is 11 times Le's nominal, 8.33 ohm.
+     - Rows ``supply_power_dcr``, ``vc_dc_dcr``, ``iref_headroom_dcr`` and
+       ``off_current_dcr`` at a tenth and a half of the loss, and the
+       inductors bench's rows ``lg_q``, ``le_q`` and ``ld_q`` with the DC
+       resistances reported.
+   * - S3
+     - The source-point chart left out the input network, which makes about
+       60% of the noise. It predicted 0.61 dB where the amplifier read 1.62 dB
+       at tt.
+     - medium
+     - The design run cascades the input network's own two-port with the
+       stage, spans nine noise circles, and chooses from the RFIN figures.
+     - ``make design`` fails on more than 0.2 dB of NF or 1 dB of S11 between
+       the cascade and the whole-LNA simulation at tt.
+       ``tests/test_measure_cascade.py``: a lossless network gives back the
+       stage's figures, and a matched 3 dB pad ahead of F = 2 gives F = 4.
+   * - S4
+     - The compression is not cubic. A cubic fitted below 0.5 dB predicts
+       about 2.8 dB at the 1 dB point at fast_cold.
+     - medium
+     - The model's law will be a cubic limited at its own saturation, fitted
+       below the 1 dB point.
+     - Not built yet. Row ``model_p1db`` stands in ``signoff/pending``.
+   * - S5
+     - A damping resistor in series with the bypass sits in the tank's RF
+       return. With 10 ohm, 20 pF and 2 nH at the pin, S21 at slow_hot fell by
+       about 2.7 dB.
+     - high
+     - Only the feed form is used. The bypass is undamped, the rppd feed
+       damps the pin, and C1 and C2 are solved with the bypass's reactance.
+     - Row ``s21_supply`` at slow_hot, and row ``ip1db_supply`` with 2 nH and
+       no pin capacitance, every corner.
+   * - M1
+     - With EN low the IP still sinks the whole IREF through Mpd.
+     - medium
+     - The datasheet states the off-state IREF and VCC currents. A defined
+       power-down is later work.
+     - Reported rows ``off_iref`` and ``off_vcc`` on the bias bench, every
+       corner.
+   * - M2
+     - The collector peaks at 2.41 V at the 1 dB point at fast_cold, above the
+       kit's 1.6 V.
+     - medium
+     - The specification asks only for the report. The datasheet gives the
+       collector peak at the 1 dB point per corner.
+     - Reported row ``vc_peak`` on the p1db bench, every corner.
+   * - M3
+     - One tone level gave an IIP3 of -2.1 dBm at tt, and -38 and -26 dBm per
+       tone gave +1.4 and -3.0 dBm, with IM3 slopes of 3.7 and 2.6.
+     - medium
+     - The iip3 bench will drive three levels on the 3:1 part and fit the
+       intercept.
+     - Not built yet. The iip3 bench still drives one level, and the stretch
+       row ``iip3`` prints its figure.
