@@ -21,7 +21,9 @@ sim: deps
 	done
 	$(MAKE) design
 
-design: deps
+# draw and extract the core, then choose the source point on it
+design: deps layout
+	$(SIGNOFF) extract signoff/cahow_core.toml
 	$(PYTHON) design/select_source.py
 
 # draw the core into build/gds/cahow_core.gds

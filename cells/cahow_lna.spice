@@ -4,7 +4,7 @@
 .func rloss(l) {2*3.14159265*2.44e9*l/10}
 
 .subckt cahow_lna RFIN RFOUT VCC GND EN IREF dcrshare=0.25
-XLg RFIN IN ind_q10 l=7.197n dcr={dcrshare*rloss(7.197n)}  $ design run's choice, with Cblk and Csh places the source point at B
+XLg RFIN IN ind_q10 l=7.198n dcr={dcrshare*rloss(7.198n)}  $ design run's choice, with Cblk and Csh places the source point at B
 XLe E GND ind_q10 l=2n dcr={dcrshare*rloss(2n)}  $ degeneration, Re(Zin) near 240 ohm at B and K above 1.17 at RFIN
 XLd VT C ind_q10 l=3.6n dcr={dcrshare*rloss(3.6n)}  $ resonates with C1, C2 and Q1 at 2.44 GHz, loaded Q 2.2 at Rtot 120 ohm
 Xcore IN E C VT RFOUT VCC GND EN IREF cahow_core

@@ -6,12 +6,17 @@ import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
+from itertools import takewhile
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+EXTRACTED = ROOT / "build" / "extracted" / "cahow_core.spice"
+LAYOUT_SCRIPT = ROOT / "layout" / "cahow_core.py"
+CORE_PORTS = ("IN", "E", "C", "VT", "OUT", "VCC", "GND", "EN", "IREF")
+MATCH_NETS = {"Cblk": ("IN", "b"), "Csh": ("b", "GND")}
 LIMITS = ROOT / "signoff" / "cahow.limits.toml"
 IREF_FEED = "iref_mirror.spice"
 CHIP_SUPPLY = "chip_supply.spice"
@@ -136,20 +141,178 @@ def bench_library(cells=CELLS):
     return Path(cells).parent / "benches" / "lib"
 
 
-def snapshot(folder):
-    """Copy the cells and the benches' blocks into folder; returns the copied cells folder.
+def extracted_netlist(cells=CELLS):
+    """The extracted core that goes with a folder of cells."""
+    return Path(cells).parent / "build" / "extracted" / "cahow_core.spice"
 
-    A run reads its copy, so that edits made to the cells while it runs cannot mix
-    two circuits in one choice.
+
+def check_extraction(extracted=EXTRACTED, cells=CELLS, layout=LAYOUT_SCRIPT):
+    """Fail unless the extracted core exists and is newer than every cell and the layout script."""
+    extracted = Path(extracted)
+    remedy = "run make layout, then signoff extract signoff/cahow_core.toml"
+    if not extracted.is_file():
+        raise ValueError(f"{extracted} is missing: {remedy}")
+    if not Path(layout).is_file():
+        raise ValueError(f"{layout} is missing")
+    made = extracted.stat().st_mtime
+    sources = [path for path in sorted(Path(cells).iterdir()) if path.is_file()] + [Path(layout)]
+    newer = [path.name for path in sources if path.stat().st_mtime > made]
+    if newer:
+        raise ValueError(f"{extracted} is older than {', '.join(newer)}: {remedy}")
+
+
+def snapshot(folder, extracted=EXTRACTED):
+    """Copy the cells, the benches' blocks and the extracted core into folder.
+
+    Returns the copied cells folder. A run reads its copy, so that edits made to the
+    cells or a new extraction while it runs cannot mix two circuits in one choice.
     """
     folder = Path(folder).resolve()
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise ValueError(f"{extracted} is missing")
     for source, target in ((CELLS, folder / "cells"), (bench_library(), bench_library(folder / "cells"))):
         if target.exists():
             shutil.rmtree(target)
         target.mkdir(parents=True)
         for path in sorted(source.glob("*.spice")):
             shutil.copy2(path, target / path.name)
+    copy = extracted_netlist(folder / "cells")
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(extracted, copy)
     return folder / "cells"
+
+
+@dataclass
+class Element:
+    index: int
+    name: str
+    nodes: list
+    model: str | None
+
+
+def _element(index, line):
+    """Element of one netlist line; nodes and model are lower case, and R, C and L have no model."""
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind in "RCL":
+        return Element(index, tokens[0], [node.lower() for node in tokens[1:3]], None)
+    if kind == "X":
+        plain = [token.lower() for token in takewhile(lambda token: "=" not in token, tokens[1:])]
+        return Element(index, tokens[0], plain[:-1], plain[-1])
+    raise ValueError(f"cannot read the element '{tokens[0]}'")
+
+
+def read_core(path):
+    """Lines of the extracted core, the index of its .subckt line, and its elements."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    header = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+cahow_core\s", line, re.I)]
+    if len(header) != 1:
+        raise ValueError(f"{path}: expected exactly one .subckt cahow_core, found {len(header)}")
+    start = header[0]
+    ports = lines[start].split()[2:]
+    if [port.upper() for port in ports] != list(CORE_PORTS):
+        raise ValueError(f"{path}: cahow_core has ports {' '.join(ports)}, not {' '.join(CORE_PORTS)}")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise ValueError(f"{path}: cahow_core has no .ends")
+
+    elements = []
+    for index in range(start + 1, end):
+        text = lines[index].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("."):
+            raise ValueError(f"{path}: unexpected {text.split()[0]} inside cahow_core")
+        elements.append(_element(index, text))
+    return lines, start, elements
+
+
+def net_label(net):
+    """A net as the core's port list spells it, inner nets as extracted."""
+    return net.upper() if net.upper() in CORE_PORTS else net
+
+
+def match_capacitors(path):
+    """Cblk (the cap_cmim between IN and b) and Csh (between b and GND) of the extracted core."""
+    _, _, elements = read_core(path)
+    found = {}
+    for role, nets in MATCH_NETS.items():
+        wanted = sorted(net.lower() for net in nets)
+        hits = [element for element in elements
+                if element.model == "cap_cmim" and sorted(element.nodes) == wanted]
+        if len(hits) != 1:
+            names = f" ({', '.join(element.name for element in hits)})" if hits else ""
+            raise ValueError(f"{path}: {role} must be exactly one cap_cmim between {nets[0]} and {nets[1]}, "
+                             f"found {len(hits)}{names}")
+        found[role] = hits[0]
+    return found
+
+
+def element_parameter(path, element, parameter):
+    """A numeric parameter of one element of the extracted core."""
+    lines, _, _ = read_core(path)
+    found = re.search(rf"\s{parameter}=(\S+)", lines[element.index], re.IGNORECASE)
+    if not found:
+        raise ValueError(f"{path}: no {parameter}= on {element.name}")
+    return _value(found.group(1))
+
+
+def wiring(path, net):
+    """Extracted wiring capacitance from net to each other net, in F."""
+    lines, _, elements = read_core(path)
+    net = net.lower()
+    total = {}
+    for element in elements:
+        if element.model is None and element.name[0].upper() == "C" and net in element.nodes:
+            other = element.nodes[1] if element.nodes[0] == net else element.nodes[0]
+            total[other] = total.get(other, 0.0) + _value(lines[element.index].split()[3])
+    return total
+
+
+def stage_core(path, folder):
+    """The extracted core without Cblk, Csh and IN's wiring, with b brought out as a last port.
+
+    Writes cahow_core_at_b.spice into folder and returns its path. Nothing is left on
+    IN, so the deck may tie it anywhere.
+    """
+    lines, start, elements = read_core(path)
+    capacitors = match_capacitors(path)
+    dropped = {element.index for element in capacitors.values()}
+    for element in elements:
+        if "in" in element.nodes and element.index not in dropped:
+            if element.model is not None or element.name[0].upper() != "C":
+                raise ValueError(f"{path}: {element.name} on IN is neither Cblk nor wiring")
+            dropped.add(element.index)
+
+    lines = list(lines)
+    lines[start] = ".subckt cahow_core_at_b " + " ".join(lines[start].split()[2:]) + " b"
+    kept = [re.sub(r"^(\.ends)\s+cahow_core\b", r"\1 cahow_core_at_b", line, flags=re.I)
+            for index, line in enumerate(lines) if index not in dropped]
+    target = Path(folder) / "cahow_core_at_b.spice"
+    target.write_text(f"* generated by design/decks.py from {Path(path).resolve()}: the stage at b, "
+                      f"without Cblk, Csh and IN's wiring\n" + "\n".join(kept) + "\n")
+    return target
+
+
+def candidate_core(path, match, target):
+    """Copy of the extracted core with Cblk and Csh resized to the candidate's squares."""
+    lines, _, _ = read_core(path)
+    capacitors = match_capacitors(path)
+    for role, capacitance in (("Cblk", match.cblk), ("Csh", match.csh)):
+        element = capacitors[role]
+        side = f"{cmim_side(capacitance):.2f}u"
+        line = _replace(lines[element.index], element.name, "w", side, path)
+        lines[element.index] = _replace(line, element.name, "l", side, path)
+    target = Path(target)
+    target.write_text(f"* generated by design/decks.py from {Path(path).resolve()} with the candidate's "
+                      f"Cblk and Csh\n" + "\n".join(lines) + "\n")
+    return target
 
 
 def inductors(cells=CELLS):
@@ -185,11 +348,7 @@ def inductor_dcr(cells=CELLS):
 
 
 def tank(cells=CELLS):
-    """C1 and C2 of the hand-written tank cell.
-
-    The schematic holds no wire loads since the core is drawn, so the wiring on OUT
-    is left out here and comes back only in the extracted runs.
-    """
+    """C1 and C2 of the hand-written tank cell, without the wiring on OUT."""
     path = Path(cells) / "cahow_tank.spice"
     values = {name: cmim_capacitance(instance_parameter(path, f"X{name.upper()}", "w") * 1e6,
                                      instance_parameter(path, f"X{name.upper()}", "l") * 1e6)
@@ -197,39 +356,15 @@ def tank(cells=CELLS):
     return values
 
 
-def wire_load_in(cells=CELLS):
-    """Wire load on IN written in the match cell, or zero where it has none.
-
-    The drawn core's wiring replaces the schematic's estimate, so the design run
-    sees none and the extracted runs carry it.
-    """
-    path = Path(cells) / "cahow_match.spice"
-    if not re.search(r"^XCin\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
-        return 0.0
-    return instance_parameter(path, "XCin", "c")
-
-
 def candidate_cells(match, folder, cells=CELLS):
-    """Copies of the match, core and top cells with the candidate's Lg, Cblk and Csh.
+    """Copies of the extracted core and the top cell with the candidate's Lg, Cblk and Csh.
 
     Returns the path of the top cell. Only the three values change, so the candidate
-    is the hand-written netlist itself.
+    is the drawn core with its own wiring.
     """
     folder = Path(folder).resolve()
     cells = Path(cells).resolve()
-    source = cells / "cahow_match.spice"
-    text = source.read_text()
-    for instance, capacitance in (("XCblk", match.cblk), ("XCsh", match.csh)):
-        side = f"{cmim_side(capacitance):.2f}u"
-        text = _replace(text, instance, "w", side, source)
-        text = _replace(text, instance, "l", side, source)
-    (folder / "cahow_match.spice").write_text(text)
-
-    core = (cells / "cahow_core.spice").read_text()
-    for block in ("cahow_stage", "cahow_bias", "cahow_tank"):
-        core = core.replace(f".include {block}.spice", f".include {cells / block}.spice")
-    core = core.replace(".include cahow_match.spice", f".include {folder / 'cahow_match.spice'}")
-    (folder / "cahow_core.spice").write_text(core)
+    core = candidate_core(extracted_netlist(cells), match, folder / "cahow_core.spice")
 
     # rewrite Lg in its dcr expression too, which names the inductance a second time
     source = cells / "cahow_lna.spice"
@@ -239,7 +374,7 @@ def candidate_cells(match, folder, cells=CELLS):
                          top, flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
         raise ValueError(f"{source}: expected one XLg with dcr={{...rloss(...)...}}")
-    top = f".include {folder / 'cahow_core.spice'}\n" + top
+    top = f"* generated by design/decks.py from {source} with the candidate's Lg\n.include {core}\n" + top
     (folder / "cahow_lna.spice").write_text(top)
     return folder / "cahow_lna.spice"
 
@@ -251,23 +386,24 @@ def iref_feed(node, iref, supply="vcc"):
 
 
 def stage_deck(corner, folder, iref=200e-6, points=166, cells=CELLS):
-    """Stage two-port with its reference plane at B, S-parameters and noise vectors out."""
+    """Stage two-port with its reference plane at B, S-parameters and noise vectors out.
+
+    The stage is the extracted core less Cblk, Csh and IN's wiring, so B keeps its own
+    wiring and the input network ahead of it is Lg, Cblk and Csh with IN's wiring.
+    """
     cells = Path(cells).resolve()
     library = bench_library(cells)
     values = inductors(cells)
     dcr = inductor_dcr(cells)
+    core = stage_core(extracted_netlist(cells), folder)
     deck = header(corner, "cahow stage two-port at B") + f"""
 .include {cells / 'ind_q10.spice'}
-.include {cells / 'cahow_stage.spice'}
-.include {cells / 'cahow_bias.spice'}
-.include {cells / 'cahow_tank.spice'}
+.include {core.resolve()}
 .include {library / IREF_FEED}
 .include {library / CHIP_SUPPLY}
 
-* stage, bias, tank and the off-core inductors of the top cell
-Xstage c b e 0 cahow_stage
-Xbias iref b en vcc 0 cahow_bias
-Xtank c out vt vcc 0 cahow_tank
+* extracted core at b, with IN left empty, and the off-core inductors of the top cell
+Xcore 0 e c vt out vcc 0 en iref b cahow_core_at_b
 XLe e 0 ind_q10 l={values['le']:.6g} dcr={dcr['le']:.6g}
 XLd vt c ind_q10 l={values['ld']:.6g} dcr={dcr['ld']:.6g}
 

@@ -11,17 +11,19 @@ DESIGN_FREQUENCY = 2.44e9
 PORT_IMPEDANCE = 50.0
 INDUCTOR_Q = 10.0
 
-# Cblk carries a tenth of the series branch's inductive reactance. It blocks DC at
-# RFIN, and the branch resonates near 0.77 GHz, far below the band, while the extra
-# Lg it needs costs about 0.1 dB of noise.
+# The series capacitance carries a tenth of the series branch's inductive reactance.
+# It blocks DC at RFIN, and the branch resonates near 0.77 GHz, far below the band,
+# while the extra Lg it needs costs about 0.1 dB of noise.
 BLOCK_RATIO = 0.1
 
 
 @dataclass
 class Match:
-    """Lg (H), Cblk and Csh (F), the wire load at IN that the solution assumed, and Lg's model.
+    """Lg (H), Cblk and Csh (F), the wiring at IN that the solution assumed, and Lg's model.
 
-    dcr is Lg's DC resistance; None puts the whole loss in series at every frequency.
+    c_in is IN's wiring to ground and c_across the wiring from IN to B, which lies
+    across Cblk. dcr is Lg's DC resistance; None puts the whole loss in series at
+    every frequency.
     """
 
     lg: float
@@ -30,10 +32,15 @@ class Match:
     c_in: float = 0.0
     q: float = INDUCTOR_Q
     dcr: float | None = None
+    c_across: float = 0.0
 
     @property
     def feasible(self):
         return self.csh > 0
+
+    @property
+    def series_c(self):
+        return self.cblk + self.c_across
 
 
 def inductor_impedance(inductance, frequency, q=INDUCTOR_Q, dcr=None):
@@ -67,7 +74,7 @@ def source_impedance(match, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDANCE, r_s
     omega = 2 * np.pi * frequency
     z = port + r_series + inductor_impedance(match.lg, frequency, match.q, match.dcr)
     z = _parallel_c(z, match.c_in, frequency)
-    z = z + 1 / (1j * omega * match.cblk)
+    z = z + 1 / (1j * omega * match.series_c)
     return _parallel_c(z, match.csh, frequency)
 
 
@@ -75,7 +82,7 @@ def input_impedance(match, z_load, frequency=DESIGN_FREQUENCY, r_series=0.0):
     """Impedance at the port side of the network when B is loaded by z_load."""
     omega = 2 * np.pi * frequency
     z = _parallel_c(z_load, match.csh, frequency)
-    z = z + 1 / (1j * omega * match.cblk)
+    z = z + 1 / (1j * omega * match.series_c)
     z = _parallel_c(z, match.c_in, frequency)
     return z + inductor_impedance(match.lg, frequency, match.q, match.dcr) + r_series
 
@@ -87,13 +94,14 @@ def input_reflection(match, z_load, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDA
 
 
 def solve(z_target, frequency=DESIGN_FREQUENCY, q=INDUCTOR_Q, c_in=0.0, port=PORT_IMPEDANCE,
-          block_ratio=BLOCK_RATIO, dcr_share=None):
+          block_ratio=BLOCK_RATIO, dcr_share=None, c_across=0.0):
     """Lg, Cblk and Csh that present z_target at B.
 
     Re(1/Z) of the series branch falls monotonically as Lg grows, so Lg is found by
     bracketing, and Csh takes up the remaining susceptance. Csh can come out at or
     below zero; the caller must check Match.feasible. dcr_share is the part of Lg's
-    series loss that the model puts at DC (None for all of it).
+    series loss that the model puts at DC (None for all of it). Cblk is the series
+    capacitance less the wiring across it.
     """
     omega = 2 * np.pi * frequency
     y_target = 1 / complex(z_target)
@@ -104,8 +112,8 @@ def solve(z_target, frequency=DESIGN_FREQUENCY, q=INDUCTOR_Q, c_in=0.0, port=POR
         return None if dcr_share is None or np.isinf(q) else dcr_share * 2 * np.pi * DESIGN_FREQUENCY * lg / q
 
     def branch(lg):
-        cblk = 1 / (block_ratio * omega * omega * lg)
-        trial = Match(lg=lg, cblk=cblk, csh=0.0, c_in=c_in, q=q, dcr=dcr(lg))
+        cblk = 1 / (block_ratio * omega * omega * lg) - c_across
+        trial = Match(lg=lg, cblk=cblk, csh=0.0, c_in=c_in, q=q, dcr=dcr(lg), c_across=c_across)
         return source_impedance(trial, frequency, port), cblk
 
     def excess_conductance(lg):
@@ -117,14 +125,14 @@ def solve(z_target, frequency=DESIGN_FREQUENCY, q=INDUCTOR_Q, c_in=0.0, port=POR
     lg = brentq(excess_conductance, low, high, xtol=1e-22, rtol=1e-15)
     z_branch, cblk = branch(lg)
     csh = (y_target.imag - (1 / z_branch).imag) / omega
-    return Match(lg=lg, cblk=cblk, csh=csh, c_in=c_in, q=q, dcr=dcr(lg))
+    return Match(lg=lg, cblk=cblk, csh=csh, c_in=c_in, q=q, dcr=dcr(lg), c_across=c_across)
 
 
 def network_s(match, frequency=DESIGN_FREQUENCY, port=PORT_IMPEDANCE):
-    """S-parameters of Lg, the wire load at IN, Cblk and Csh, from RFIN (port 1) to B (port 2)."""
+    """S-parameters of Lg, IN's wiring, Cblk and Csh, from RFIN (port 1) to B (port 2)."""
     omega = 2 * np.pi * frequency
     abcd = (cascade.series(inductor_impedance(match.lg, frequency, match.q, match.dcr))
             @ cascade.shunt(1j * omega * match.c_in)
-            @ cascade.series(1 / (1j * omega * match.cblk))
+            @ cascade.series(1 / (1j * omega * match.series_c))
             @ cascade.shunt(1j * omega * match.csh))
     return cascade.abcd_to_s(abcd, port)

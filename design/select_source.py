@@ -119,8 +119,8 @@ def candidates_on_circle(s, params, step_db):
     return found, (center, radius), gains.max()
 
 
-def input_network(gamma, c_in, dcr_share):
-    return network.solve(50 * (1 + gamma) / (1 - gamma), FREQUENCY, c_in=c_in, dcr_share=dcr_share)
+def input_network(gamma, settings):
+    return network.solve(50 * (1 + gamma) / (1 - gamma), FREQUENCY, **settings)
 
 
 def rfin_cascade(match, stage, kelvin):
@@ -130,7 +130,7 @@ def rfin_cascade(match, stage, kelvin):
             for frequency in BAND_POINTS]
 
 
-def rfin_map(stage, kelvin, c_in, dcr_share):
+def rfin_map(stage, kelvin, settings):
     """RFIN NF at 2.44 GHz of a source point at B, NaN where no network with Csh above zero reaches it."""
     s = stage.s_at(FREQUENCY)
     params = stage.noise_at(FREQUENCY)
@@ -139,7 +139,7 @@ def rfin_map(stage, kelvin, c_in, dcr_share):
         if abs(gamma) >= 0.98:
             return np.nan
         try:
-            match = input_network(gamma, c_in, dcr_share)
+            match = input_network(gamma, settings)
         except ValueError:
             return np.nan
         if not match.feasible:
@@ -304,15 +304,35 @@ def main():
     out = Path(args.out).resolve()
     corner = decks.corners()[args.corner]
 
-    # copy the cells as they stand now
-    cells = decks.snapshot(out / "snapshot")
-    share, _ = decks.dcr_rule(cells)
-    c_in = decks.wire_load_in(cells)
-    say(f"cells copied to {cells}; Lg model Q = 10 with dcrshare {share:g}, wire load at IN {c_in * 1e15:.0f} fF")
+    # copy the cells and the extracted core as they stand now
+    try:
+        decks.check_extraction()
+        cells = decks.snapshot(out / "snapshot")
+        extracted = decks.extracted_netlist(cells)
+        capacitors = decks.match_capacitors(extracted)
+        in_wiring = decks.wiring(extracted, "IN")
+        share, _ = decks.dcr_rule(cells)
+    except ValueError as error:
+        say(f"FAIL: {error}")
+        return 1
+    say(f"cells and extracted core copied to {cells.parent}; Lg model Q = 10 with dcrshare {share:g}")
+    for role, element in capacitors.items():
+        width, length = (decks.element_parameter(extracted, element, key) * 1e6 for key in ("w", "l"))
+        nets = " to ".join(map(decks.net_label, element.nodes))
+        say(f"  {role} is {element.name} ({nets}, {width:.2f} by {length:.2f} um)")
+
+    # take IN's wiring into the network, because the stage at b leaves IN out
+    c_across = in_wiring.pop("b", 0.0)
+    c_in = sum(in_wiring.values())
+    settings = {"c_in": c_in, "c_across": c_across, "dcr_share": share}
+    to_others = ", ".join(f"{value * 1e15:.1f} fF to {decks.net_label(net)}"
+                          for net, value in sorted(in_wiring.items()))
+    say(f"input network from RFIN to b: Lg, IN's extracted wiring to ground ({to_others or 'none'}), Cblk with "
+        f"{c_across * 1e15:.1f} fF of wiring across it, and Csh. The rest of b's wiring stays in the stage.")
 
     # simulate the stage two-port at B
-    say(f"stage two-port at B, {corner.name}, IREF {args.iref * 1e6:.0f} uA, "
-        f"VCC through {decks.SUPPLY.replace(' ', ', ')}")
+    say(f"stage two-port at B on the extracted core without Cblk and Csh, {corner.name}, "
+        f"IREF {args.iref * 1e6:.0f} uA, VCC through {decks.SUPPLY.replace(' ', ', ')}")
     path, operating = stage_twoport(corner, out / f"stage_{corner.name}", args.iref, cells)
     say(f"  I(Q1) {operating['ic_q1'] * 1e3:.3f} mA, V(B) {operating['vb']:.3f} V, "
         f"V(C) {operating['vc']:.3f} V, V(VT) {operating['vt']:.3f} V, written to {path}")
@@ -341,10 +361,10 @@ def main():
 
     # find the floor that Lg's Q sets at RFIN
     # The network's loss is taken at the circuit temperature, F = 1 + (T/290)(1/G_A - 1).
-    nf_at = rfin_map(stage, corner.kelvin, c_in, share)
+    nf_at = rfin_map(stage, corner.kelvin, settings)
     whole_plane = rfin_grid(nf_at, np.linspace(-1, 1, 61), np.linspace(-1, 1, 61))
     floor_nf, floor_gamma = rfin_floor(nf_at, whole_plane)
-    floor_match = input_network(floor_gamma, c_in, share)
+    floor_match = input_network(floor_gamma, settings)
     floor_rfin = rfin_cascade(floor_match, stage, corner.kelvin)[BAND_POINTS.index(FREQUENCY)]
     say(f"RFIN floor by cascade at 2.44 GHz, {corner.name}: NF {floor_nf:.3f} dB at Gamma_S "
         f"{abs(floor_gamma):.3f} at {np.degrees(np.angle(floor_gamma)):.1f} deg "
@@ -364,7 +384,7 @@ def main():
         reachable = []
         for candidate in found:
             try:
-                candidate.match = input_network(candidate.gamma, c_in, share)
+                candidate.match = input_network(candidate.gamma, settings)
             except ValueError:
                 continue
             candidate.rfin = rfin_cascade(candidate.match, stage, corner.kelvin)
@@ -375,7 +395,7 @@ def main():
             f"best S11 at RFIN {best_s11:.1f} dB")
         if best_s11 > SCREEN_S11_DB:
             break
-    candidates[0].match = input_network(params.gamma_opt, c_in, share)
+    candidates[0].match = input_network(params.gamma_opt, settings)
     candidates[0].rfin = rfin_cascade(candidates[0].match, stage, corner.kelvin)
 
     # keep what the network reaches and what the cascade does not rule out
@@ -402,7 +422,7 @@ def main():
         f"{SCREEN_S11_DB:g} dB at {corner.name})")
 
     # simulate the whole LNA for each candidate
-    say(f"whole LNA, {len(kept)} candidates at {', '.join(CORNERS)}")
+    say(f"whole LNA on the extracted core, {len(kept)} candidates at {', '.join(CORNERS)}")
     simulate_candidates(kept, out / "candidates", args.iref, cells)
 
     # compare the cascade with the whole LNA at the base corner
