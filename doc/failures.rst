@@ -97,3 +97,69 @@ Noise plots read in the wrong order
    the second analysis picked the first one again. Fix: the pad's spectrum is
    read from ``noise3``, and the pad's figure now agrees with
    10 log10(1 + T/290) to 2e-6 dB.
+
+Tank detuned by the supply bypass
+   With the tank's own supply node and a first 15 pF bypass, S21 at slow_hot
+   fell to 12.25 dB, under the 12.5 dB budget (sparam bench, schematic with
+   estimated wire loads). Cause: the bypass's reactance sits in Ld's return
+   and the old C1 and C2 no longer resonated the tank at 2.44 GHz. Fix: a
+   50 pF bypass in seven cap_cmim units and C1 and C2 solved again from an AC
+   probe at the collector, which gave 12.70 dB.
+
+Operating point only through gmin stepping
+   Fed through the chip's supply network, every operating point began with a
+   singular matrix at the RB2 segment nodes and fell back on gmin stepping
+   (sparam bench, tt and slow_hot, schematic). Fix: the small-signal benches
+   load ``benches/lib/op_nodeset.spice`` with the bias bench's settled values.
+   At slow_hot ngspice still reports NaN from the HBT self-heating limiter and
+   completes through gmin stepping, with the same figures.
+
+Cascade against the whole amplifier, first runs
+   The design run's cascade first disagreed with the whole-LNA simulation by
+   2.7 dB of S11 and 0.5 dB of G_T at tt, and on two other candidates by 0.41 dB
+   of NF. Causes: the cells changed between the stage run and the candidate
+   runs, and two candidates with one name shared a run folder. Fix: the run
+   works on its own copy of the cells, names carry the crossing angle, and a
+   repeated name stops the run. The cascade then agreed within 0.01 dB of NF.
+
+Source point still at the noise optimum
+   With noise circles from NFmin + 0.05 dB, only 2 of 45 candidates met -10 dB
+   of S11 at every corner. Cause: fast_cold binds, and the region that meets it
+   lies within about 0.02 dB of NFmin at B. Fix: the circles start at
+   NFmin + 0.01 dB with five gain levels on each, and 13 of 82 candidates met
+   the rule.
+
+Layout script passing on a failed check
+   ``klayout -zz`` exits 0 on SystemExit, so a size check that stopped the
+   script would have left make content. Fix: the script raises an exception of
+   its own, which exits 1.
+
+DRC of the first drawn core
+   The kit's deck found via arrays wider than 3 by 3 at too fine a pitch
+   (V2.b1 to V4.b1), cuts off the 5 nm grid, TopMetal1 tabs inside the MIM
+   plates (MIM.e, TM1.b), a PMOS well tie placed from one piece of a split
+   Activ, pSD notches at the tie ring's corners and a tab edge 0.23 um from a
+   base stack (Mn.e). Fix: a 0.29 um via pitch, snapped coordinates, tabs from
+   the real plate, the combined Activ outline, sides run into the corners and
+   tab edges midway between columns.
+
+LVS of the first drawn core
+   A Metal1 riser crossed both ends of Rf and shorted VT to VCC, and in a trial
+   with eight bypass units E2 met GND through a dummy resistor's Metal1 strap.
+   Fix: the riser was moved, and the dummies' straps run on Metal2.
+
+TopVia2 enclosure after the tap was solved again
+   When C1 and C2 grew, four TopVia2 cuts on the OUT strap came 0.1 um from
+   the edge of TopMetal2 (TV2.d, 0.5 um). Cause: the cut area began 0.1 um
+   inside the metal, and only the centring had hidden it. Fix: the cut area
+   begins 0.9 um inside.
+
+Hidden gaps in the spacing measurement
+   KLayout's shielded separation check hid the facing edges of two wide lines
+   in ``layout/rules.py``. Fix: shielding is off, as in the kit's deck.
+
+Q2 probes lost in the extracted core
+   The bias bench read Q2's emitter current from its device probes, which do
+   not exist once LVS merges the two units and the extraction renumbers them,
+   so every bias run failed on the extracted core. Fix: Q2's current is V(E2)
+   over a copy of RE2 in the bench, at the same corner.
