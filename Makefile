@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := sparam noise bias function p1db iip3
+TT_BENCHES := sparam noise bias function p1db iip3 inductors
 
-.PHONY: all deps sim design layout rules test pytest signoff mismatch crossings clean
+.PHONY: all deps sim design layout rules plot test pytest signoff mismatch crossings clean
 
 all: test
 
@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # run every bench at the typical corner, then the source-point selection
-sim: deps
+sim: deps layout
 	@for bench in $(TT_BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -31,8 +31,12 @@ layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cahow_core.py
 
 # measure LU.b and the wide-metal spacing on the drawn core
-rules: layout
+rules: deps layout
 	$(PYTHON) layout/rules.py build/gds/cahow_core.gds
+
+# draw doc/cahow_core.png from the drawn core
+plot: deps layout
+	$(PYTHON) layout/plot_core.py
 
 test: layout rules pytest signoff
 

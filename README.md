@@ -3,62 +3,77 @@
 cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C and is untrimmed.
 
 ```
-          Lg 8.2 nH (Q=10)                                VCC
- RFIN ───/\/\/\──┐                                         │ Ld 3.6 nH (Q=10)
-                 │ IN          cahow_core                  │ C
-        ┌────────┴─────────────────────────────────────────┴────────────┐
-        │  Cblk 5.18 pF                                                  │
-        │    └── B ──┬─────────────── Q1 22 x npn13G2 ── C ── C1 1.93 pF ─┼── OUT ── RFOUT
-        │            │ Csh 346 fF          │ E                  C2 1.18 pF│         (50 ohm)
-        │      RB 5.3k (rhigh)             └─────── E ───┐         GND    │
-        │            │                                   │                │
-        │  BIAS ─────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 33.8 ── GND
-        │   │  Cdec 2.4 pF                                                │
-        │   └── Mpd sg13_lv_pmos (gate EN, source and well BIAS, drain GND)
-        │  IREF ── BIAS                                                   │
-        └─────────────────────────────────────────────────────────────────┘
-                                          E ──/\/\/\── GND   Le 2 nH (Q=10)
+        Lg 7.2 nH (Q=10)                         C───/\/\/\────VT   Ld 3.6 nH (Q=10)
+ RFIN ───/\/\/\────┐                             │             │
+                   │ IN        cahow_core        │ C           │ VT
+        ┌──────────┴─────────────────────────────┴─────────────┴────────────┐
+        │  Cblk 5.90 pF                          │             │            │
+        │    └── B ──┬───────── Q1 22 x npn13G2 ─┴── C1 2.11 pF ─┬── OUT ───┼── RFOUT
+        │            │ Csh 293 fF       │ E                C2 1.37 pF       │   (50 ohm)
+        │      RB 5.3k (rhigh)          │                       GND         │
+        │            │                  │            VT ── Cvt 50 pF ── GND │
+        │  BIAS ─────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
+        │   │  Cdec 2.4 pF              │            VT ── Rf 10 ohm ── VCC ┼── VCC
+        │   └── Mpd sg13_lv_pmos (gate EN, source and well BIAS, drain GND) │
+        │  IREF ── BIAS                 │                                   │
+        └───────────────────────────────┼───────────────────────────────────┘
+                                        E ──/\/\/\── GND   Le 2 nH (Q=10)
 ```
+
+The tank has its own supply node VT inside the core. Ld returns to it, the undamped 50 pF bypass Cvt holds it at RF ground, and the 10 ohm rppd Rf feeds it from VCC and damps any resonance of the chip's supply network. The inductors stay outside the drawn core and are modelled with a Q of 10 at 2.44 GHz and a DC resistance of their own, nominally a quarter of their 2.44 GHz loss.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the core is not drawn yet. Each was made by `signoff sim signoff/cahow.toml BENCH --corner CORNER` with the bench and corner named, and `--samples 20` for the mismatch rows. The figure is the worst over the corners that the row names. The same rows are judged by `signoff run signoff/cahow.toml`.
+Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF. They were made by one `signoff run signoff/cahow.toml` at commit b685948, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
-| s21 | at least 11 dB | 12.76 dB | slow_hot | schematic | sparam |
-| s11 | at most -7 dB | -13.2 dB | fast_cold | schematic | sparam |
-| stability_k | above 1 | 1.177 | fast_cold | schematic | sparam |
-| stability_delta | below 1 | 0.991 | slow_cold | schematic | sparam |
-| s21_mismatch | at least 11 dB | 13.55 dB | tt, 20 samples | schematic | sparam |
-| nf | at most 3.5 dB | 2.02 dB | slow_hot | schematic | noise |
-| nf_stretch (stretch) | at most 2.8 dB | 1.62 dB | tt | schematic | noise |
-| ip1db | at least -22 dBm | -14.3 dBm | slow_hot | schematic | p1db |
-| vc_peak (reported) | | 2.41 V | fast_cold | schematic | p1db |
-| iip3 (stretch) | at least -12 dBm | -2.1 dBm | tt | schematic | iip3 |
-| supply_power | at most 3.6 mW | 2.87 mW | tt | schematic | bias |
-| supply_power_mismatch | at most 3.6 mW | 3.14 mW | tt, 20 samples | schematic | bias |
-| bias_loop | at most 10% | 0% | every corner | schematic | bias |
-| vc_dc | at most 1.6 V | 1.31 V | fast_cold | schematic | bias |
-| function_tt | at least 11 dB | 13.65 dB | tt | schematic | function |
-| function | at least 11 dB | 12.74 dB | slow_hot | schematic | function |
+| s21 | at least 11 dB | 12.73 dB | slow_hot | extracted | sparam |
+| s11 | at most -7 dB | -10.0 dB | fast_cold | extracted | sparam |
+| stability_k | above 1 | 1.080 | slow_cold | extracted | sparam |
+| stability_delta | below 1 | 0.977 | fast_cold | extracted | sparam |
+| s21_mismatch | at least 11 dB | 13.42 dB | tt, 20 samples | extracted | sparam |
+| nf | at most 3.5 dB | 1.92 dB | slow_hot | extracted | noise |
+| nf_stretch (stretch) | at most 2.8 dB | 1.54 dB | tt | extracted | noise |
+| ip1db | at least -22 dBm | -13.9 dBm | slow_hot | extracted | p1db |
+| vc_peak (reported) | | 2.34 V | fast_cold | extracted | p1db |
+| iip3 (stretch) | at least -12 dBm | +2.5 dBm, one level | tt | extracted | iip3 |
+| supply_power | at most 3.6 mW | 2.87 mW | tt | extracted | bias |
+| supply_power_mismatch | at most 3.6 mW | 2.95 mW | tt, 20 samples | extracted | bias |
+| bias_loop | at most 10% | 0% | every corner | extracted | bias |
+| vc_dc | at most 1.6 V | 1.29 V | fast_cold | extracted | bias |
+| function_tt | at least 11 dB | 13.52 dB | tt | extracted | function |
+| function | at least 11 dB | 12.71 dB | slow_hot | extracted | function |
 | model_p1db | at most 0.5 dB | not built | | | model |
-| core_area (reported) | | not drawn | | | |
+| core_area (reported) | | 70,703 um2 | | drawn | |
 
-The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance.
+The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
 | noise_calibration | at most 0.02 dB | 1.5e-6 dB | every corner | pad | noise |
-| iref_headroom | at least 0.2 V | 0.208 V | slow_cold | schematic | bias |
-| iref_feed | at most 3% | 2.37% | slow_cold | schematic | bias |
-| off_current | at most 1 uA | 0.32 uA | slow_hot | schematic | bias |
-| s21_iref | at least 11 dB | 12.69 dB | slow_hot, 190 uA | schematic | sparam |
-| nf_iref | at most 3.5 dB | 2.02 dB | slow_hot, 190 uA | schematic | noise |
-| ip1db_iref | at least -22 dBm | -14.6 dBm | slow_hot, 190 uA | schematic | p1db |
-| supply_power_iref | at most 3.6 mW | 3.01 mW | tt, 210 uA | schematic | bias |
+| iref_headroom | at least 0.2 V | 0.213 V | slow_cold | extracted | bias |
+| iref_feed | at most 3% | 2.37% | slow_cold | extracted | bias |
+| off_current | at most 1 uA | 0.32 uA | slow_hot | extracted | bias |
+| s21_iref | at least 11 dB | 12.67 dB | slow_hot, 190 uA | extracted | sparam |
+| nf_iref | at most 3.5 dB | 1.92 dB | slow_hot, 190 uA | extracted | noise |
+| ip1db_iref | at least -22 dBm | -14.1 dBm | slow_hot, 190 uA | extracted | p1db |
+| supply_power_iref | at most 3.6 mW | 3.01 mW | tt, 210 uA | extracted | bias |
+| s21_supply | at least 11 dB | 12.73 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
+| stability_k_supply | above 1 | 1.094 | slow_cold, 2 nH, 20 pF | extracted | sparam |
+| stability_delta_supply | below 1 | 0.977 | fast_cold, 2 nH, 0 pF | extracted | sparam |
+| ip1db_supply | at least -22 dBm | -13.9 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
+| supply_power_dcr | at most 3.6 mW | 2.93 mW | tt, a tenth | extracted | bias |
+| vc_dc_dcr | at most 1.6 V | 1.30 V | fast_cold, a tenth | extracted | bias |
+| iref_headroom_dcr | at least 0.2 V | 0.213 V | slow_cold | extracted | bias |
+| off_current_dcr | at most 1 uA | 0.32 uA | slow_hot | extracted | bias |
+| lg_q, le_q, ld_q | 9.9 to 10.1 | 10.00 | every corner | model | inductors |
+| off_iref (reported) | | 210.0 to 212.9 uA | every corner | extracted | bias |
+| off_vcc (reported) | | 0.30 uA | slow_hot | extracted | bias |
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints. The collector peaks at 2.41 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.31 V or less.
+The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the real-number model and its row model_p1db, the planted circuit fault that moves a model figure, and the three IIP3 levels. The IIP3 figure above comes from one tone level and is printed only. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
 
 ## Ports
 
@@ -71,30 +86,37 @@ What is not met or not built yet stands in `signoff/pending`, which CI prints. T
 | EN | in | 1 amplifies, 0 turns Q1 and Q2 off, CMOS levels to VCC |
 | IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%. V(IREF) stays at least 0.2 V below VCC at every corner, so a PMOS mirror can feed it |
 
-Q1 carries 11 times IREF, about 2.2 mA at 200 uA.
+Q1 carries 11 times IREF, about 2.2 mA at 200 uA. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
+
+The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, EN and IREF. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
 
 ## Using it
 
-You need the tools that the machine provides: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the tools that the machine provides: ngspice 45, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-To simulate the typical corner and draw the source-point chart (doc/source_point.png):
+To draw the core into build/gds/cahow_core.gds (never committed) and measure LU.b and the wide-metal spacing on it:
+
+    make layout rules
+
+To simulate the typical corner and rerun the source-point selection on the extracted core, which redraws and extracts the core first and writes doc/source_point.png:
 
     make sim
 
-To pass the tests (pytest on the measurement and design code, then `signoff run` on every configuration in signoff/, with the time of each):
+To pass the tests (the layout and its rules, pytest on the measurement, design and layout code, then `signoff run` on every configuration in signoff/, with the time of each):
 
     make test
 
-One whole run of `.ci/run` on a clean clone took 225 s on 8 cores: 13 s of pytest (95 tests) and 208 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with model_p1db as its one open row. `make mismatch` runs 300 mismatch samples of the bias outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), both outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | the hand-written SPICE blocks: cahow_stage, cahow_bias, cahow_match, cahow_tank, cahow_core, cahow_lna, ind_q10 |
-| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3) and the bench's IREF mirror |
+| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors), the chip supply network and IREF mirror of the benches, and the crossings configuration |
 | measure/ | the Python measurement package (numpy, scikit-rf) and the benches' post steps |
 | design/ | the source-point selection run |
-| signoff/ | cahow.toml, the locked limits and the pending list |
+| layout/ | the KLayout script that draws cahow_core, the rule measurement and the plot script |
+| signoff/ | cahow.toml (the whole circuit), cahow_core.toml (the drawn core), the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, plots |
+| doc/ | datasheet, design review, design failures, crossings, plots |
