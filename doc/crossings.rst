@@ -54,13 +54,13 @@ repeated here.
 Results
 -------
 
-Every figure is from the schematic with estimated wire loads, with IREF at
-200 uA, the nominal supply network (1 nH, 0.3 ohm and 20 pF at the VCC pin)
-and the nominal inductor DC resistance. The S-parameter figures come from the
-sparam bench, NF from the noise bench, and the rest from the bias bench, each
-in the run of its crossing.
+Every figure is from the extracted core, with IREF at 200 uA, the nominal
+supply network (1 nH, 0.3 ohm and 20 pF at the VCC pin) and the nominal
+inductor DC resistance. They were made by one ``make crossings`` at commit
+b8e9e78. The S-parameter figures come from the sparam bench, NF from the noise
+bench, and the rest from the bias bench, each in the run of its crossing.
 
-.. list-table:: Figures at each crossing (schematic)
+.. list-table:: Figures at each crossing (extracted)
    :header-rows: 1
 
    * - Figure
@@ -71,33 +71,33 @@ in the run of its crossing.
      - rc_fast_hbt_slow
    * - S21 at 2.44 GHz (dB)
      - at least 11
-     - 13.56
-     - 13.32
-     - 13.77
-     - 13.23
+     - 13.50
+     - 13.39
+     - 13.83
+     - 13.18
    * - S11 over the band (dB)
      - at most -7
-     - -10.33
-     - -19.27
-     - -14.94
-     - -13.23
+     - -10.44
+     - -17.51
+     - -13.70
+     - -13.24
    * - least K, 0.1 to 10 GHz
      - above 1
-     - 1.067
-     - 1.046
-     - 1.023
-     - 1.084
+     - 1.130
+     - 1.092
+     - 1.079
+     - 1.135
    * - greatest \|Delta\|
      - below 1
      - 0.971
-     - 0.977
+     - 0.976
      - 0.981
      - 0.967
    * - NF over the band (dB)
      - at most 3.5
      - 1.88
-     - 1.33
-     - 1.45
+     - 1.32
+     - 1.44
      - 1.69
    * - supply power (mW)
      - at most 3.6 at tt
@@ -120,19 +120,23 @@ in the run of its crossing.
    * - off current (uA)
      - at most 1
      - 0.0071
-     - 0.0018
-     - 0.0037
+     - 0.0017
+     - 0.0036
      - 0.0022
 
 Over the supply networks (0 and 2 nH with 0, 20 and 100 pF at the pin), the
-least K is 1.084 at fast_hot_low, 1.059 at slow_cold_high, 1.035 at
-rc_slow_hbt_fast and 1.098 at rc_fast_hbt_slow, and S21 stays at 13.21 dB or
-more. Over the IREF tolerance, S21 stays at 13.19 dB or more and NF at
+least K is 1.142 at fast_hot_low, 1.106 at slow_cold_high, 1.094 at
+rc_slow_hbt_fast and 1.145 at rc_fast_hbt_slow, and S21 stays at 13.17 dB or
+more. Over the IREF tolerance, S21 stays at 13.14 dB or more and NF at
 1.89 dB or less. The supply power peaks at 3.33 mW at slow_cold_high with
 210 uA, and at 3.24 mW there with the inductors' DC resistance at a tenth of
 their loss.
 
 Every row holds at every crossing, so no block was mended and no crossing was
-added to the sign-off rows. Note that the least K of all, 1.023 at
-rc_slow_hbt_fast near 1.17 GHz, is the thinnest margin of the design. The
-sign-off corners show the same dip, with 1.031 at slow_hot near 1.23 GHz.
+added to the sign-off rows. The least K of all, 1.079 at rc_slow_hbt_fast, is
+the thinnest margin at the crossings, as slow_cold's 1.080 is at the sign-off
+corners.
+
+An earlier run of the crossings, on the schematic with estimated wire loads
+and the source point chosen before the core was drawn, also met every row. Its
+least K was 1.023 at rc_slow_hbt_fast near 1.17 GHz.
