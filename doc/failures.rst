@@ -1,12 +1,13 @@
 Design failures
 ===============
 
-Each failure met while the first cut was designed, with its cause and its fix.
-Figures come from the schematic with estimated wire loads. Each comes from the
-bench named in its entry, run with ``signoff sim`` at the corner named and with
-the block as the entry describes it before the fix. Those earlier runs are not
-kept in the project. The figures after each fix are those of the bias, noise,
-sparam and function benches and of the design run at the last commit.
+Each failure met while the design was built, with its cause and its fix. Each
+figure comes from the bench named in its entry, run with ``signoff sim`` at the
+corner named and with the block as the entry describes it before the fix.
+Those earlier runs are not kept in the project. Up to the entry on the tank
+detuned by the supply bypass, figures come from the schematic with estimated
+wire loads. Later entries say whether they come from the schematic or from the
+drawn core.
 
 IREF headroom at slow_cold
    With RB near 13 kohm at slow_cold, V(IREF) left 0.189 V for the chip's
@@ -163,3 +164,11 @@ Q2 probes lost in the extracted core
    not exist once LVS merges the two units and the extraction renumbers them,
    so every bias run failed on the extracted core. Fix: Q2's current is V(E2)
    over a copy of RE2 in the bench, at the same corner.
+
+Enable fault unmeasurable on the drawn core
+   Once every row ran on the extracted core, the planted fault
+   ``enable_well_at_vcc`` patched only the schematic, so LVS no longer matched
+   in the fault's run, the extraction lost its net names and off_current gave
+   no value, which is no catch. Fix: the patch ties Mpd's well to VCC in the
+   layout script too, LVS matches the patched copy, and off_current reads
+   3.20 uA at slow_hot (bias bench, extracted core of the patched copy).
