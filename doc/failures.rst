@@ -117,7 +117,8 @@ Operating point only through gmin stepping
 
 Cascade against the whole amplifier, first runs
    The design run's cascade first disagreed with the whole-LNA simulation by
-   2.7 dB of S11 and 0.5 dB of G_T at tt, and on two other candidates by 0.41 dB
+   2.7 dB of S11 and 0.5 dB of G_T at tt (design run, schematic with estimated
+   wire loads), and on two other candidates by 0.41 dB
    of NF. Causes: the cells changed between the stage run and the candidate
    runs, and two candidates with one name shared a run folder. Fix: the run
    works on its own copy of the cells, names carry the crossing angle, and a
@@ -125,7 +126,7 @@ Cascade against the whole amplifier, first runs
 
 Source point still at the noise optimum
    With noise circles from NFmin + 0.05 dB, only 2 of 45 candidates met -10 dB
-   of S11 at every corner. Cause: fast_cold binds, and the region that meets it
+   of S11 at every corner (design run, schematic with estimated wire loads). Cause: fast_cold binds, and the region that meets it
    lies within about 0.02 dB of NFmin at B. Fix: the circles start at
    NFmin + 0.01 dB with five gain levels on each, and 13 of 82 candidates met
    the rule.
