@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sparam noise bias function p1db iip3 inductors
 
-.PHONY: all deps sim design layout rules plot test pytest signoff mismatch crossings clean
+.PHONY: all deps sim design layout rules plot model test pytest signoff mismatch crossings datasheet clean
 
 all: test
 
@@ -38,7 +38,13 @@ rules: deps layout
 plot: deps layout
 	$(PYTHON) layout/plot_core.py
 
-test: layout rules pytest signoff
+# compile the real-number model and run its testbench
+model:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/cahow_lna_tb.vvp model/cahow_lna.sv model/cahow_lna_tb.sv
+	vvp -n build/model/cahow_lna_tb.vvp
+
+test: layout rules model pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
@@ -62,6 +68,15 @@ mismatch: deps
 # bias, sparam and noise once at the crossings of the specification's ranges, outside CI
 crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml bias sparam noise --corner fast_hot_low,slow_cold_high,rc_slow_hbt_fast,rc_fast_hbt_slow --samples 0 -j 2 --out build/crossings
+
+# the datasheet's benches at every corner, then its plots and tables, outside CI
+DATASHEET_BENCHES := sparam noise bias p1db function iip3 model
+datasheet: deps layout
+	@for bench in $(DATASHEET_BENCHES); do \
+	  echo "== $$bench"; \
+	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt,slow_hot,fast_cold,slow_cold --samples 0 -j 2 --out build/datasheet/$$bench || exit 1; \
+	done
+	$(PYTHON) doc/make_plots.py build/datasheet
 
 clean:
 	rm -rf build

@@ -13,11 +13,12 @@ cahow whole amplifier from power-up, -40 dBm at 2.44 GHz
 .param vsig={sqrt(8*50*1e-3*10**(-40/10))}
 * the bench mirror needs about 120 ns to charge its gates after the supply ramp
 .param start=300n stop=400n
+.param en_start=30n en_rise=1n
 
 * supply ramp at the source side of the chip's network, then EN
 Vcc vsource 0 pwl(0 0 20n {vdd})
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 pwl(0 0 30n 0 31n {vdd})
+Ven en 0 pwl(0 0 {en_start} 0 {en_start+en_rise} {vdd})
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
 
@@ -28,6 +29,8 @@ Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} stop={stop}
+* EN crosses half of VCC halfway up its edge
+.csparam enable={en_start+en_rise/2}
 
 .control
 set num_threads=1
@@ -43,5 +46,6 @@ echo "start $&const.start" >> function_setup.txt
 echo "stop $&const.stop" >> function_setup.txt
 echo "rsource 50" >> function_setup.txt
 echo "rload 50" >> function_setup.txt
+echo "enable $&const.enable" >> function_setup.txt
 .endc
 .end

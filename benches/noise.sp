@@ -48,6 +48,11 @@ let nf_min = vecmin(nf)
 echo "nf_db = $&nf_max"
 echo "nf_best_db = $&nf_min"
 
+* write NF over the band for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata nf_band.txt nf
+
 * noise of the pad, against 1 + (L-1) T/290 with L = 2
 noise v(pout) vpad lin 3 2.400G 2.4835G
 * each noise run makes a spectrum plot and an integrated one, so the pad's spectrum is noise3

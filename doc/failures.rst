@@ -173,3 +173,15 @@ Enable fault unmeasurable on the drawn core
    no value, which is no catch. Fix: the patch ties Mpd's well to VCC in the
    layout script too, LVS matches the patched copy, and off_current reads
    3.20 uA at slow_hot (bias bench, extracted core of the patched copy).
+
+Tank capacitor slip drawn as a short
+------------------------------------
+
+A trial fault with C2's length typed ten times too small (3.019 um) drew a core
+whose OUT strap, 8 um tall at C2's middle, overhung the shrunken C2 and touched
+C1's top plate, so extraction reported C and OUT shorted instead of a small
+capacitor. The cause was the layout script assuming the tap capacitors' sizes.
+layout/cahow_core.py now stops with CannotDraw when C1 or C2 is too small for
+the strap. A trial with C2 drawn at C1's size drew cleanly but moved S21 at
+slow_hot by only about 0.7 dB, because the tank's loaded Q is 2.2, so the
+planted model-moving fault is the replica with one unit instead.

@@ -445,11 +445,16 @@ c1, c1_top, c1_bottom = cap_bank(CAPS["C1"], c2_bottom.right + 7.0, tank_y)
 if c1.right > right_end:
     raise CannotDraw("C1 overhangs the collector bus")
 
+# The OUT strap is 8 um tall at C2's middle and must land on both plates; a smaller C2 or C1
+# would otherwise leave it touching C1's top plate, which shorts C to OUT.
+out_y = c2.center().y
+if c2_top.height() < 10.0 or not c1_bottom.bottom + 1.0 <= out_y - 4.0 < out_y + 4.0 <= c1_bottom.top - 1.0:
+    raise CannotDraw("C1 and C2 are too small for the OUT strap between them")
+
 # join C1's top plate to the collector bus
 box("TopMetal1", c1_top.left + 1.0, COLLECTOR_BUS[1] - 0.1, c1_top.right - 1.0, c1_top.bottom + 0.1)
 
 # join C1's bottom plate to C2's top plate at OUT
-out_y = c2.center().y
 box("Metal5", c1.left - 5.0, out_y - 4.0, c1_bottom.left + 0.1, out_y + 4.0)
 cuts("TopVia1", pya.DBox(c1.left - 4.9, out_y - 3.9, c1.left - 3.1, out_y + 3.9), 0.42, 0.42)
 box("TopMetal1", c2_top.right - 0.1, out_y - 4.0, c1.left - 2.6, out_y + 4.0)

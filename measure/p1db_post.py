@@ -10,17 +10,23 @@ from .spectrum import tone
 # Largest difference between a level's measured source power and its setup value
 LEVEL_TOLERANCE_DB = 0.2
 
+# vce_max of npn13G2 in the kit's model card
+COLLECTOR_LIMIT_V = 1.6
 
-def measure_levels(folder):
-    """Return pin, pout (dBm) and collector peak (V) of each level, in time order."""
-    setup = read_setup(folder / "p1db_setup.txt",
+
+def measure_levels(folder, stem="p1db"):
+    """Return pin, pout (dBm), collector peak and collector mean (V) of each level, in time order.
+
+    The files are STEM_setup.txt and STEM_wave.txt in folder.
+    """
+    setup = read_setup(folder / f"{stem}_setup.txt",
                        ("frequency", "rsource", "rload", "start", "dwell", "settle"), ("levels",))
-    _, (time, output, source, collector) = read_wave(folder / "p1db_wave.txt", 4)
+    _, (time, output, source, collector) = read_wave(folder / f"{stem}_wave.txt", 4)
     if not 0 <= setup["settle"] < setup["dwell"]:
         raise MeasurementError(
             f"settle {setup['settle']:g} s must lie in [0, dwell {setup['dwell']:g} s)")
 
-    pin, pout, peak = [], [], []
+    pin, pout, peak, mean = [], [], [], []
     for index, level_dbm in enumerate(setup["levels"]):
         stop = setup["start"] + (index + 1) * setup["dwell"]
         start = stop - setup["dwell"] + setup["settle"]
@@ -35,16 +41,60 @@ def measure_levels(folder):
                                   setup["rload"]))
         window = (time >= start) & (time <= stop)
         peak.append(float(np.max(collector[window])))
-    return np.array(pin), np.array(pout), np.array(peak)
+        mean.append(float(np.mean(collector[window])))
+    return np.array(pin), np.array(pout), np.array(peak), np.array(mean)
+
+
+def collector_limit_dbm(pin_dbm, peak_v, mean_v, limit=COLLECTOR_LIMIT_V):
+    """Largest input power (dBm) at which the collector peak stays at or below limit.
+
+    Each level's swing above its mean is compared with its headroom, limit less the mean, in
+    dB. Below compression the swing grows 1 dB per dB of input, so the first crossing of
+    swing and headroom is interpolated linearly in dB between the two levels around it, which
+    holds across the wide steps at the low levels. Levels may come in any order.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    peak = np.asarray(peak_v, dtype=float)
+    mean = np.asarray(mean_v, dtype=float)
+    if pin.ndim != 1 or pin.shape != peak.shape or pin.shape != mean.shape or len(pin) < 2:
+        raise MeasurementError("need two or more input levels, collector peaks and means of matching length")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(peak)) and np.all(np.isfinite(mean))):
+        raise MeasurementError("input levels or collector peaks or means are not finite")
+    order = np.argsort(pin)
+    pin, peak, mean = pin[order], peak[order], mean[order]
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError(f"input levels repeat: {pin.tolist()} dBm")
+    if np.any(peak <= mean):
+        raise MeasurementError("a collector peak does not lie above its mean")
+
+    above = np.nonzero(peak > limit)[0]
+    if len(above) == 0:
+        raise MeasurementError(
+            f"the collector peak stays at or below {limit:g} V up to the highest level, "
+            f"{pin[-1]:g} dBm ({peak[-1]:.3f} V), so its limit lies above the stepped levels")
+    index = above[0]
+    if index == 0:
+        raise MeasurementError(
+            f"the collector peak already exceeds {limit:g} V at the lowest level, "
+            f"{pin[0]:g} dBm ({peak[0]:.3f} V)")
+    if np.any(mean[index - 1:index + 1] >= limit):
+        raise MeasurementError(f"the collector's mean reaches {limit:g} V")
+
+    # swing over headroom in dB, zero at the limit
+    excess = 20 * np.log10((peak[index - 1:index + 1] - mean[index - 1:index + 1])
+                           / (limit - mean[index - 1:index + 1]))
+    fraction = -excess[0] / (excess[1] - excess[0])
+    return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
 
 
 def figures(folder):
-    """Return ip1db_dbm, op1db_dbm, gain_small_db and vc_peak_v from the p1db bench's files."""
-    pin, pout, peak = measure_levels(folder)
+    """Return ip1db_dbm, op1db_dbm, gain_small_db, vc_peak_v and pin_vc_limit_dbm from the p1db
+    bench's files."""
+    pin, pout, peak, mean = measure_levels(folder)
 
     # Sort by level, so that a bench may step its levels either way.
     order = np.argsort(pin)
-    pin, pout, peak = pin[order], pout[order], peak[order]
+    pin, pout, peak, mean = pin[order], pout[order], peak[order], mean[order]
 
     gain_small = small_signal_gain_db(pin, pout)
     ip1db = input_p1db_dbm(pin, pout)
@@ -53,6 +103,7 @@ def figures(folder):
         "op1db_dbm": ip1db + gain_small - 1.0,
         "gain_small_db": gain_small,
         "vc_peak_v": float(np.interp(ip1db, pin, peak)),
+        "pin_vc_limit_dbm": collector_limit_dbm(pin, peak, mean),
     }
 
 

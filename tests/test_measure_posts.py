@@ -154,7 +154,7 @@ def write_function_case(folder, time, gain_db, rload=50.0, pin_dbm=-40.0):
             + 0.1 * output_peak * np.cos(2 * np.pi * 2 * FREQUENCY * time))
     folder.mkdir(exist_ok=True)
     (folder / "function_setup.txt").write_text(
-        f"frequency 2.44g\nstart 10n\nstop 30e-9\nrsource 50\nrload {rload:g}\n")
+        f"frequency 2.44g\nstart 10n\nstop 30e-9\nrsource 50\nrload {rload:g}\nenable 0.5n\n")
     return vout, vs
 
 
@@ -241,7 +241,8 @@ def test_p1db_post_end_to_end(tmp_path, unequal_time, write_wave):
     write_p1db_case(tmp_path, unequal_time, write_wave, [0, 1, 2, 3, 4])
     status, figures, error = run_post("p1db_post", tmp_path)
     assert status == 0, error
-    assert set(figures) == {"ip1db_dbm", "op1db_dbm", "gain_small_db", "vc_peak_v"}
+    assert set(figures) == {"ip1db_dbm", "op1db_dbm", "gain_small_db", "vc_peak_v",
+                            "pin_vc_limit_dbm"}
     assert figures["ip1db_dbm"] == pytest.approx(-17.5, abs=1e-3)
 
 

@@ -1,0 +1,38 @@
+cahow model fit, S21 at 2.44 GHz on the extracted core
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/ind_q10.spice
+.include @ROOT@/cells/cahow_lna.spice
+.include @ROOT@/benches/lib/iref_mirror.spice
+.include @ROOT@/benches/lib/chip_supply.spice
+.include @ROOT@/benches/lib/op_nodeset.spice
+
+.param iref=200u
+.param lsup=1n csup=20p
+.param dcrshare=0.25
+
+* supply through the chip's network, EN and the IREF feed at the pin
+Vcc vsource 0 {vdd}
+Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
+Ven en 0 {vdd}
+Iref ref 0 {iref}
+Xiref iref ref vcc 0 iref_mirror
+
+* 50 ohm ports at RFIN and RFOUT
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+
+.control
+set num_threads=1
+
+* complex S21 at the carrier
+* three points, so that the vectors can be indexed (lin 2 gave one); the first is the carrier
+sp lin 3 2.44G 2.46G
+let s21_re = real(s_2_1[0])
+let s21_im = imag(s_2_1[0])
+echo "s21_re $&s21_re" > s21.txt
+echo "s21_im $&s21_im" >> s21.txt
+.endc
+.end

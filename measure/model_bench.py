@@ -1,0 +1,146 @@
+"""Model bench: fit the real-number model to the extracted core and compare them."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .benchfiles import read_setup, report, run, run_folder
+from .errors import MeasurementError
+from .largesignal import input_p1db_dbm, small_signal_gain_db
+from .modelfit import amplitude_v, complex_gain, compression_db, fit_c3, model_ip1db_dbm, p1db_error_db
+from .p1db_post import measure_levels
+
+DECKS = ("s21", "nf", "levels")
+MODEL_SOURCES = ("model/cahow_lna.sv", "model/cahow_lna_point.sv")
+
+# Samples and seed of the model's run at the 1 dB point
+MODEL_SAMPLES = 4000
+MODEL_SEED = 1
+
+# ngspice log lines that void a run
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|^\s*doanalyses:", re.IGNORECASE)
+POUT_LINE = re.compile(r"^pout_dbm = ([-+0-9.eE]+)$")
+
+
+def environment_file(name):
+    """A file that signoff names in the environment."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    path = Path(value)
+    if not path.is_file():
+        raise MeasurementError(f"{name} {path}: no such file")
+    return path
+
+
+def write_spiceinit(folder):
+    """Load the kit's compiled device models, one thread a run."""
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise MeasurementError("no compiled device models under $PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(name, folder, root, header, netlist):
+    """Fill a deck's include paths, run it in ngspice and fail on any error."""
+    template = (root / "benches/model" / f"{name}.sp").read_text()
+    deck = (template.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
+            .replace("@ROOT@", str(root)))
+    (folder / f"{name}.sp").write_text(deck)
+    print(f"model bench: running {name}.sp", file=sys.stderr)
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines() if SPICE_ERROR.search(line)]
+    if status != 0 or bad:
+        raise MeasurementError(f"{name}.sp failed (status {status}): {bad[:3]}")
+
+
+def run_model(folder, root, parameters, pin_dbm):
+    """Run the model in Icarus at one input level and return its output power in dBm."""
+    overrides = [f"-Pcahow_lna_point.{key}={float(value)!r}" for key, value in parameters.items()]
+    overrides += [f"-Pcahow_lna_point.PIN_DBM={float(pin_dbm)!r}",
+                  f"-Pcahow_lna_point.SAMPLES={MODEL_SAMPLES}",
+                  f"-Pcahow_lna_point.SEED={MODEL_SEED}"]
+    image = folder / "cahow_lna_point.vvp"
+    compile_command = ["iverilog", "-g2012", "-s", "cahow_lna_point", "-o", str(image),
+                       *overrides, *(str(root / source) for source in MODEL_SOURCES)]
+    result = subprocess.run(compile_command, capture_output=True, text=True, check=False)
+    # iverilog exits 0 on a value that it cannot read, and says so only on stderr
+    if result.returncode != 0 or result.stderr.strip():
+        raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                            cwd=folder, check=False)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"vvp failed: {result.stdout.strip()} {result.stderr.strip()}")
+    return read_model_power(result.stdout)
+
+
+def read_model_power(text):
+    """The one `pout_dbm = X` line of the model's run."""
+    values = [POUT_LINE.match(line.strip()) for line in text.splitlines()]
+    values = [float(match.group(1)) for match in values if match]
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise MeasurementError(f"the model's run printed {len(values)} output powers, expected one")
+    return values[0]
+
+
+def fit(folder):
+    """Fit the model's parameters from the three decks' outputs in folder."""
+    s21 = read_setup(folder / "s21.txt", ("s21_re", "s21_im"))
+    noise = read_setup(folder / "nf.txt", ("nf_db",))
+    gain_db, phase_deg = complex_gain(s21["s21_re"], s21["s21_im"])
+    if not 0 < noise["nf_db"] < 20:
+        raise MeasurementError(f"noise figure {noise['nf_db']:g} dB is not plausible")
+
+    pin, pout, _, _ = measure_levels(folder, "levels")
+    order = np.argsort(pin)
+    pin, pout = pin[order], pout[order]
+    gain_small = small_signal_gain_db(pin, pout)
+    ip1db = input_p1db_dbm(pin, pout)
+    c3, rms = fit_c3(pin, gain_small - (pout - pin))
+    return {
+        "gain_db": gain_db, "phase_deg": phase_deg, "nf_db": noise["nf_db"], "c3_per_v2": float(c3),
+        "fit_rms_db": float(rms), "gain_small_db": gain_small, "ip1db_dbm": ip1db,
+        "pout_at_ip1db_dbm": ip1db + gain_small - 1.0, "model_ip1db_dbm": model_ip1db_dbm(c3),
+    }, pin, pout
+
+
+def write_levels(folder, pin, pout, figures):
+    """Write the transistors' and the law's output power at each level, for the datasheet."""
+    law = pin + figures["gain_db"] - compression_db(amplitude_v(pin), figures["c3_per_v2"])
+    lines = ["# pin_dbm pout_transistor_dbm pout_model_dbm"]
+    lines += [f"{a:.4f} {b:.4f} {c:.4f}" for a, b, c in zip(pin, pout, law)]
+    (folder / "model_levels.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = run_folder()
+    root = Path.cwd()
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    write_spiceinit(folder)
+    for name in DECKS:
+        run_deck(name, folder, root, header, netlist)
+
+    figures, pin, pout = fit(folder)
+    write_levels(folder, pin, pout, figures)
+    parameters = {"GAIN_DB": figures["gain_db"], "PHASE_DEG": figures["phase_deg"],
+                  "NF_DB": figures["nf_db"], "C3": figures["c3_per_v2"]}
+    model_pout = run_model(folder, root, parameters, figures["ip1db_dbm"])
+    figures["model_pout_dbm"] = model_pout
+    figures["p1db_error_db"] = p1db_error_db(model_pout, figures["pout_at_ip1db_dbm"])
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(main, "model bench")
