@@ -44,7 +44,7 @@ Every figure below comes from the extracted core (`layout/cahow_core.py`, extrac
 | vc_dc | at most 1.6 V | 1.29 V | fast_cold | extracted | bias |
 | function_tt | at least 11 dB | 13.52 dB | tt | extracted | function |
 | function | at least 11 dB | 12.71 dB | slow_hot | extracted | function |
-| model_p1db | at most 0.5 dB | not built | | | model |
+| model_p1db | at most 0.5 dB | 0.32 dB | tt | extracted core against the model | model |
 | core_area (reported) | | 70,703 um2 | | drawn | |
 
 The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss.
@@ -73,7 +73,7 @@ The project adds rows of its own. The IREF rows rerun the benches at both ends o
 
 The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the real-number model and its row model_p1db, the planted circuit fault that moves a model figure, and the three IIP3 levels. The IIP3 figure above comes from one tone level and is printed only. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the three IIP3 levels and the datasheet's remaining items. The model_p1db figure is the worst of the model bench's four corners (`signoff sim signoff/cahow.toml model`, run on the extracted core before commit 859123b), not from a whole CI run. The IIP3 figure above comes from one tone level and is printed only. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
 
 ## Ports
 
