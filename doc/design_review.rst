@@ -196,9 +196,11 @@ are not built yet.
      - The compression is not cubic. A cubic fitted below 0.5 dB predicts
        about 2.8 dB at the 1 dB point at fast_cold.
      - medium
-     - The model's law will be a cubic limited at its own saturation, fitted
-       below the 1 dB point.
-     - Not built yet. Row ``model_p1db`` stands in ``signoff/pending``.
+     - The model's law is a cubic limited at its own saturation, fitted by
+       least squares in dB over the levels below the 1 dB point.
+     - Row ``model_p1db`` on the model bench, met at every corner on the
+       extracted core (worst 0.32 dB at tt, ``signoff sim`` before commit
+       859123b, not yet in a whole CI run).
    * - S5
      - A damping resistor in series with the bypass sits in the tank's RF
        return. With 10 ohm, 20 pF and 2 nH at the pin, S21 at slow_hot fell by
