@@ -185,3 +185,19 @@ layout/cahow_core.py now stops with CannotDraw when C1 or C2 is too small for
 the strap. A trial with C2 drawn at C1's size drew cleanly but moved S21 at
 slow_hot by only about 0.7 dB, because the tank's loaded Q is 2.2, so the
 planted model-moving fault is the replica with one unit instead.
+
+IIP3 levels at first cut
+------------------------
+
+The one-level two-tone bench read an IIP3 of +2.5 dBm at -32 dBm per tone (tt,
+extracted core), and levels of -38 and -26 dBm gave IM3 slopes far from 3. Its
+window from 250 to 350 ns lay in the bias settling after the power-up ramp,
+which lasts until about 400 ns, and the drift leaked into the IM3 bins (at
+-32 dBm the product read -87.5 dBm against -80.8 dBm settled). Below about
+-35 dBm the global reltol of 1e-4 also read the product low, by 0.5 dB at
+-38 dBm and 3 dB at -44 dBm. A 2.5 ps step did not help, reltol 1e-5 did, and
+1e-6 raised the fifth-order floor from -138 to -114 dBm. The iip3 bench now
+starts from the operating point, steps -36, -31 and -26 dBm per tone with 80 ns
+of settling, sets reltol to 1e-5 and fits both lines. IIP3 is -1.1 dBm at tt
+with an IM3 slope of 3.01 (``signoff sim`` of the iip3 bench, extracted core,
+before it was committed).

@@ -1,4 +1,4 @@
-"""Two-tone IIP3 of the iip3 bench."""
+"""Two-tone IIP3 of the iip3 bench, fitted over stepped levels."""
 
 import math
 
@@ -6,7 +6,7 @@ import numpy as np
 
 from .benchfiles import read_setup, read_wave, report, run, run_folder
 from .errors import MeasurementError
-from .largesignal import available_power_dbm, dbm_from_peak, iip3_dbm
+from .largesignal import available_power_dbm, dbm_from_peak, iip3_dbm, intercept_fit
 from .spectrum import tone
 
 # Tone frequencies are rounded to this grid (Hz) to find the common period
@@ -24,34 +24,65 @@ def common_window(f1, f2, start, stop):
     return start, start + periods / step
 
 
-def figures(folder):
-    """Return iip3_dbm, p_fund_dbm and p_im3_dbm from the iip3 bench's files."""
+def level_name(level_dbm):
+    """Name part for a level, m44 for -44 dBm and m41p5 for -41.5 dBm."""
+    text = f"{abs(level_dbm):g}".replace(".", "p")
+    return f"m{text}" if level_dbm < 0 else text
+
+
+def measure_levels(folder):
+    """Return the setup levels and, per level, pin, fundamental and IM3 output (dBm per tone)."""
     setup = read_setup(folder / "iip3_setup.txt",
-                       ("f1", "f2", "start", "stop", "rsource", "rload", "pin_dbm"))
+                       ("f1", "f2", "start", "dwell", "settle", "rsource", "rload"), ("levels",))
     _, (time, output, source) = read_wave(folder / "iip3_wave.txt", 3)
     low, high = sorted((setup["f1"], setup["f2"]))
     if not 0 < low < high:
         raise MeasurementError(
             f"tones {setup['f1']:g} and {setup['f2']:g} Hz must differ and be positive")
-    window = common_window(low, high, setup["start"], setup["stop"])
+    if not 0 <= setup["settle"] < setup["dwell"]:
+        raise MeasurementError(
+            f"settle {setup['settle']:g} s must lie in [0, dwell {setup['dwell']:g} s)")
+    levels = setup["levels"]
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"levels must be three or more and increase, got {levels} dBm")
 
-    def output_dbm(frequency):
-        return dbm_from_peak(abs(tone(time, output, frequency, *window)), setup["rload"])
+    pin, fund, im3 = [], [], []
+    for index, level_dbm in enumerate(levels):
+        # measure the end of each dwell, after the bias has settled from the step
+        stop = setup["start"] + (index + 1) * setup["dwell"]
+        window = common_window(low, high, stop - setup["dwell"] + setup["settle"], stop)
 
-    pin = []
-    for frequency in (low, high):
-        power = available_power_dbm(abs(tone(time, source, frequency, *window)), setup["rsource"])
-        if abs(power - setup["pin_dbm"]) > LEVEL_TOLERANCE_DB:
-            raise MeasurementError(
-                f"tone at {frequency:g} Hz measures {power:.2f} dBm at the source, "
-                f"the setup says {setup['pin_dbm']:.2f} dBm")
-        pin.append(power)
+        # check both tones against the setup
+        tones = []
+        for frequency in (low, high):
+            power = available_power_dbm(abs(tone(time, source, frequency, *window)),
+                                        setup["rsource"])
+            if abs(power - level_dbm) > LEVEL_TOLERANCE_DB:
+                raise MeasurementError(
+                    f"level {index}: tone at {frequency:g} Hz measures {power:.2f} dBm at the "
+                    f"source, the setup says {level_dbm:.2f} dBm")
+            tones.append(power)
+        pin.append(np.mean(tones))
 
-    pin_dbm = float(np.mean(pin))
-    fund_dbm = float(np.mean([output_dbm(low), output_dbm(high)]))
-    im3_dbm = float(np.mean([output_dbm(2 * low - high), output_dbm(2 * high - low)]))
-    return {"iip3_dbm": float(iip3_dbm(pin_dbm, fund_dbm, im3_dbm)),
-            "p_fund_dbm": fund_dbm, "p_im3_dbm": im3_dbm}
+        # average the two tones and the two products in dB
+        out = [dbm_from_peak(abs(tone(time, output, frequency, *window)), setup["rload"])
+               for frequency in (low, high, 2 * low - high, 2 * high - low)]
+        fund.append(np.mean(out[:2]))
+        im3.append(np.mean(out[2:]))
+    return levels, np.array(pin), np.array(fund), np.array(im3)
+
+
+def figures(folder):
+    """Return the fitted slopes and intercept, and each level's IIP3, fundamental and IM3."""
+    levels, pin, fund, im3 = measure_levels(folder)
+    fund_slope, im3_slope, intercept = intercept_fit(pin, fund, im3)
+    result = {"im3_slope": im3_slope, "fund_slope": fund_slope, "iip3_dbm": intercept}
+    for level_dbm, power, fundamental, product in zip(levels, pin, fund, im3):
+        name = level_name(level_dbm)
+        result[f"iip3_{name}_dbm"] = float(iip3_dbm(power, fundamental, product))
+        result[f"p_fund_{name}_dbm"] = float(fundamental)
+        result[f"p_im3_{name}_dbm"] = float(product)
+    return result
 
 
 def main():

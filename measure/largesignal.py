@@ -76,3 +76,25 @@ def iip3_dbm(pin_dbm, p_fund_dbm, p_im3_dbm):
         raise MeasurementError(
             f"third-order product {p_im3_dbm} dBm is not below the fundamental {p_fund_dbm} dBm")
     return (pin + (fund - im3) / 2)[()]
+
+
+def intercept_fit(pin_dbm, p_fund_dbm, p_im3_dbm):
+    """Fit straight lines in dB to the fundamental and third-order product against input power.
+
+    Returns (fund_slope, im3_slope, iip3_dbm): the least-squares slopes in dB/dB and the input
+    power where the two lines meet. All powers are per tone, and the levels must increase.
+    """
+    pin, fund = _levels(pin_dbm, p_fund_dbm)
+    _, im3 = _levels(pin, p_im3_dbm)
+    if np.any(im3 >= fund):
+        raise MeasurementError(
+            f"third-order products {im3.tolist()} dBm are not all below the fundamental "
+            f"{fund.tolist()} dBm")
+    fund_slope, fund_offset = np.polyfit(pin, fund, 1)
+    im3_slope, im3_offset = np.polyfit(pin, im3, 1)
+    if not im3_slope > fund_slope:
+        raise MeasurementError(
+            f"third-order product rises {im3_slope:.3f} dB/dB, no faster than the fundamental "
+            f"{fund_slope:.3f} dB/dB, so the lines do not meet above the levels")
+    return (float(fund_slope), float(im3_slope),
+            float((fund_offset - im3_offset) / (im3_slope - fund_slope)))

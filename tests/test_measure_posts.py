@@ -268,20 +268,26 @@ def test_p1db_post_missing_setup(tmp_path, unequal_time, write_wave):
 # iip3
 
 F1, F2 = 2.44e9, 2.45e9
-PIN, FUNDAMENTAL, LOWER, UPPER = -30.0, -15.0, -63.0, -67.0
+PINS = [-40.0, -35.0, -30.0]
+IIP3_START, IIP3_DWELL = 10e-9, 120e-9
 
 
-def write_iip3_case(folder, unequal_time, write_wave, f1=F1, f2=F2, stop=245e-9):
-    time = unequal_time(250e-9)
-    source = source_for_dbm(PIN)
-    vs = source * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 0.7))
-    vout = (peak_for_dbm(FUNDAMENTAL) * (np.cos(2 * np.pi * F1 * time + 1.0) + np.cos(2 * np.pi * F2 * time - 0.4))
-            + peak_for_dbm(LOWER) * np.cos(2 * np.pi * (2 * F1 - F2) * time + 0.3)
-            + peak_for_dbm(UPPER) * np.cos(2 * np.pi * (2 * F2 - F1) * time - 2.0)
+def write_iip3_case(folder, unequal_time, write_wave, f1=F1, f2=F2, settle=15e-9):
+    """Three levels of a stage with 15 dB gain, products 2 dB either side of an IIP3 of -5 dBm."""
+    time = unequal_time(IIP3_START + len(PINS) * IIP3_DWELL)
+    slot = np.clip(((time - IIP3_START) // IIP3_DWELL).astype(int), 0, len(PINS) - 1)
+    pin = np.array(PINS)[slot]
+    product = 3 * pin + 25.0
+    vs = source_for_dbm(pin) * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 0.7))
+    vout = (peak_for_dbm(pin + 15.0) * (np.cos(2 * np.pi * F1 * time + 1.0) + np.cos(2 * np.pi * F2 * time - 0.4))
+            + peak_for_dbm(product + 2.0) * np.cos(2 * np.pi * (2 * F1 - F2) * time + 0.3)
+            + peak_for_dbm(product - 2.0) * np.cos(2 * np.pi * (2 * F2 - F1) * time - 2.0)
             + 0.02 + peak_for_dbm(-40.0) * np.cos(2 * np.pi * 2 * F1 * time))
     write_wave(folder / "iip3_wave.txt", ["time", "v(rfout)", "v(vs)"], [time, vout, vs])
+    levels = " ".join(f"{level:g}" for level in PINS)
     (folder / "iip3_setup.txt").write_text(
-        f"f1 {f1:g}\nf2 {f2:g}\nstart 10n\nstop {stop:g}\nrsource 50\nrload 50\npin_dbm {PIN:g}\n")
+        f"f1 {f1:g}\nf2 {f2:g}\nstart {IIP3_START:g}\ndwell {IIP3_DWELL:g}\nsettle {settle:g}\n"
+        f"rsource 50\nrload 50\nlevels {levels}\n")
 
 
 @pytest.mark.parametrize("f1, f2", [(F1, F2), (F2, F1)])
@@ -289,21 +295,26 @@ def test_iip3_post(tmp_path, unequal_time, write_wave, f1, f2):
     write_iip3_case(tmp_path, unequal_time, write_wave, f1, f2)
     figures = iip3_post.figures(tmp_path)
 
-    # unequal products: the mean of -63 and -67 dBm, so IIP3 = -30 + (-15 + 65) / 2
-    assert figures["p_fund_dbm"] == pytest.approx(FUNDAMENTAL, abs=2e-3)
-    assert figures["p_im3_dbm"] == pytest.approx(-65.0, abs=5e-3)
-    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=5e-3)
+    # unequal products: at -30 dBm the mean of -63 and -67 dBm, so IIP3 = -30 + (-15 + 65) / 2
+    assert figures["p_fund_m30_dbm"] == pytest.approx(-15.0, abs=2e-3)
+    assert figures["p_im3_m30_dbm"] == pytest.approx(-65.0, abs=5e-3)
+    assert figures["iip3_m30_dbm"] == pytest.approx(-5.0, abs=5e-3)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=2e-3)
+    assert figures["fund_slope"] == pytest.approx(1.0, abs=1e-3)
+
+    # the fit extrapolates 25 dB above the levels, so its error grows to about 0.01 dB
+    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=1e-2)
 
 
 def test_iip3_post_end_to_end(tmp_path, unequal_time, write_wave):
     write_iip3_case(tmp_path, unequal_time, write_wave)
     status, figures, error = run_post("iip3_post", tmp_path)
     assert status == 0, error
-    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=5e-3)
+    assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=1e-2)
 
 
 def test_iip3_post_window_shorter_than_beat(tmp_path, unequal_time, write_wave):
-    write_iip3_case(tmp_path, unequal_time, write_wave, stop=90e-9)
+    write_iip3_case(tmp_path, unequal_time, write_wave, settle=30e-9)
     with pytest.raises(MeasurementError, match="common period"):
         iip3_post.figures(tmp_path)
 
