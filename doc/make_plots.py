@@ -337,11 +337,8 @@ def plot_nf(curves, path, provenance):
     for corner, (frequency, nf) in curves.items():
         axis.plot(frequency / 1e9, nf, color=COLOURS.get(corner), marker="o", markersize=2,
                   linewidth=1, label=corner)
-    axis.set_xlabel("Frequency (GHz)", fontsize=8)
-    axis.set_ylabel("Noise figure (dB)", fontsize=8)
+    label_axis(axis, "Frequency (GHz)", "Noise figure (dB)")
     axis.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, provenance, f"figures from {provenance['view']}")
@@ -363,13 +360,18 @@ def plot_pout(curves, model, path, provenance):
         source = f"transistors from {provenance['view']}; the model curve is left out"
     else:
         source = f"transistors from {provenance['view']}, dashed curves from the model"
-    axis.set_xlabel("Available input power (dBm)", fontsize=8)
-    axis.set_ylabel("Output power (dBm)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, linewidth=0.3)
+    label_axis(axis, "Available input power (dBm)", "Output power (dBm)")
     axis.legend(fontsize=6, loc="lower right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, provenance, source)
+
+
+def label_axis(axis, xlabel, ylabel):
+    """Label one plot's axes and draw its grid in the datasheet's type sizes."""
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.3)
 
 
 def plot_collector(curves, path, provenance):
@@ -380,10 +382,7 @@ def plot_collector(curves, path, provenance):
                   label=corner)
     axis.axhline(COLLECTOR_LIMIT_V, color="black", linestyle=":", linewidth=1,
                  label=f"{COLLECTOR_LIMIT_V:g} V")
-    axis.set_xlabel("Available input power (dBm)", fontsize=8)
-    axis.set_ylabel("Collector peak (V)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, linewidth=0.3)
+    label_axis(axis, "Available input power (dBm)", "Collector peak (V)")
     axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, provenance, f"figures from {provenance['view']}")
