@@ -228,7 +228,8 @@ are not built yet.
      - One tone level gave an IIP3 of -2.1 dBm at tt, and -38 and -26 dBm per
        tone gave +1.4 and -3.0 dBm, with IM3 slopes of 3.7 and 2.6.
      - medium
-     - The iip3 bench will drive three levels on the 3:1 part and fit the
-       intercept.
-     - Not built yet. The iip3 bench still drives one level, and the stretch
-       row ``iip3`` prints its figure.
+     - The iip3 bench drives -36, -31 and -26 dBm per tone from the settled
+       operating point at reltol 1e-5 and fits both lines.
+     - Row ``iip3_slope`` (2.7 to 3.3 at tt) on the iip3 bench. Before the
+       commit, ``signoff sim`` on the extracted core read a slope of 3.01 and
+       an IIP3 of -1.1 dBm at tt, not yet in a whole CI run.

@@ -37,7 +37,7 @@ Every figure below comes from the extracted core (`layout/cahow_core.py`, extrac
 | nf_stretch (stretch) | at most 2.8 dB | 1.54 dB | tt | extracted | noise |
 | ip1db | at least -22 dBm | -13.9 dBm | slow_hot | extracted | p1db |
 | vc_peak (reported) | | 2.34 V | fast_cold | extracted | p1db |
-| iip3 (stretch) | at least -12 dBm | +2.5 dBm, one level | tt | extracted | iip3 |
+| iip3 (stretch) | at least -12 dBm | -1.1 dBm, three levels, IM3 slope 3.01 | tt | extracted, `signoff sim` before commit 05f4b66 | iip3 |
 | supply_power | at most 3.6 mW | 2.87 mW | tt | extracted | bias |
 | supply_power_mismatch | at most 3.6 mW | 2.95 mW | tt, 20 samples | extracted | bias |
 | bias_loop | at most 10% | 0% | every corner | extracted | bias |
@@ -73,7 +73,7 @@ The project adds rows of its own. The IREF rows rerun the benches at both ends o
 
 The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the three IIP3 levels and the datasheet's remaining items. The model_p1db figure is the worst of the model bench's four corners (`signoff sim signoff/cahow.toml model`, run on the extracted core before commit 859123b), not from a whole CI run. The IIP3 figure above comes from one tone level and is printed only. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the datasheet's remaining items. The model_p1db figure is the worst of the model bench's four corners (`signoff sim signoff/cahow.toml model`, run on the extracted core before commit 859123b), not from a whole CI run. The IIP3 figure above is a stretch row and gates nothing; the slope row iip3_slope binds at tt. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
 
 ## Ports
 
