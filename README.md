@@ -106,7 +106,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit f5913a2 took 764 s on 8 cores: 17 s of pytest (168 tests), 703 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with model_p1db as its one open row, and 32 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS (core_s21 of 13.55, 12.73 and 14.02 dB at tt, slow_hot and fast_cold). The layout and rules.py take a few seconds more.
+One whole run of `.ci/run` on a clean clone at commit ababb12 took 1073 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 67 s of pytest (258 tests), 955 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught (replica_one_unit at 4.23 mW supply power, enable_well_at_vcc at 3.20 uA off current), and 38 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS. In that run model_p1db read at most 0.32 dB (tt), iip3_slope 3.008 and iip3 -1.11 dBm at tt, all on the extracted core. signoff/pending still lists the datasheet's remaining items under a key with no colon.
 
 `make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), both outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
