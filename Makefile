@@ -71,10 +71,12 @@ crossings: deps
 
 # the datasheet's benches at every corner, then its plots and tables, outside CI
 DATASHEET_BENCHES := sparam noise bias p1db function iip3 model
+# ngspice runs at once, one thread each
+DATASHEET_JOBS ?= 6
 datasheet: deps layout
 	@for bench in $(DATASHEET_BENCHES); do \
 	  echo "== $$bench"; \
-	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt,slow_hot,fast_cold,slow_cold --samples 0 -j 2 --out build/datasheet/$$bench || exit 1; \
+	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt,slow_hot,fast_cold,slow_cold --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
 	done
 	$(PYTHON) doc/make_plots.py build/datasheet
 
