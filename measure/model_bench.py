@@ -123,6 +123,13 @@ def write_levels(folder, pin, pout, figures):
     (folder / "model_levels.txt").write_text("\n".join(lines) + "\n")
 
 
+def write_parameters(folder, parameters):
+    """Write the fitted parameters in the model's own names, one column each, for the datasheet."""
+    names = list(parameters)
+    lines = ["# " + " ".join(names), " ".join(f"{parameters[name]:.6g}" for name in names)]
+    (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = run_folder()
     root = Path.cwd()
@@ -136,6 +143,7 @@ def main():
     write_levels(folder, pin, pout, figures)
     parameters = {"GAIN_DB": figures["gain_db"], "PHASE_DEG": figures["phase_deg"],
                   "NF_DB": figures["nf_db"], "C3": figures["c3_per_v2"]}
+    write_parameters(folder, parameters)
     model_pout = run_model(folder, root, parameters, figures["ip1db_dbm"])
     figures["model_pout_dbm"] = model_pout
     figures["p1db_error_db"] = p1db_error_db(model_pout, figures["pout_at_ip1db_dbm"])
