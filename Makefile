@@ -51,7 +51,8 @@ pytest: deps
 
 # sign off every configuration, whole, and time each one
 signoff: deps
-	@echo "== pending"; cat signoff/pending
+	@echo "== pending"; test -f signoff/pending || { echo "signoff/pending: no such file"; exit 1; }; \
+	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \

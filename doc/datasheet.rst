@@ -1,18 +1,69 @@
 cahow-front datasheet
 =====================
 
-cahow-front is a single-stage 2.44 GHz low-noise amplifier on IHP SG13G2. Q1,
-22 unit npn13G2 devices with 2 nH of emitter degeneration, drives a 3.6 nH tank
-whose capacitive tap matches the 50 ohm output. A two-unit replica sets Q1's
-current to 11 times IREF. The tank returns to its own supply node VT, which a
-50 pF bypass holds at RF ground and a 10 ohm rppd feeds from VCC. The inductors
-sit outside the drawn core and are lumped models with a Q of 10 at 2.44 GHz.
+cahow-front is a single-stage 2.44 GHz low-noise amplifier on IHP SG13G2 for
+the receive path of a wearable radio. Q1, 22 unit npn13G2 devices with 2 nH of
+emitter degeneration, drives a 3.6 nH tank whose capacitive tap matches the
+50 ohm output. A two-unit replica sets Q1's current to 11 times IREF. The tank
+returns to its own supply node VT, which a 50 pF bypass holds at RF ground and
+a 10 ohm rppd feeds from VCC. The input network, Lg in series with Cblk and a
+shunt Csh, places the source reflection on a chosen point of the stage's noise
+and available-gain circles. The three inductors sit outside the drawn core.
 
-Unless a figure says otherwise, it comes from the extracted core between the
-lumped inductors, with VCC fed through the nominal chip supply network (1 nH,
-0.3 ohm, 20 pF at the pin) and IREF from a PMOS mirror. The figures were made by
-one ``signoff run signoff/cahow.toml`` at commit b685948, and each names its
-bench. You can rerun one with
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - in
+     - RF input from a 50 ohm source, DC at 0 V, through Lg to IN
+   * - RFOUT
+     - out
+     - RF output into 50 ohm, DC blocked by the tap capacitor C1
+   * - VCC
+     - supply
+     - 1.08 to 1.32 V
+   * - GND
+     - supply
+     - ground and substrate
+   * - EN
+     - in
+     - high amplifies, low turns Q1 and Q2 off, CMOS levels to VCC
+   * - IREF
+     - in
+     - reference current sunk into the IP
+   * - IN, E, C, VT
+     - inductor pins
+     - Lg from RFIN to IN, Le from E to GND, Ld from C to VT
+
+How the figures were made
+-------------------------
+
+Every figure comes from the extracted core between the lumped inductors,
+unless it says that it comes from the model or the schematic. VCC is fed
+through the nominal chip supply network (1 nH, 0.3 ohm, 20 pF at the pin) and
+IREF from a PMOS mirror. Three runs made the figures:
+
+* The datasheet run, ``make datasheet`` at commit 97b6343, ran the sparam,
+  noise, bias, p1db, function, iip3 and model benches at tt, slow_hot,
+  fast_cold and slow_cold, and ``doc/make_plots.py`` drew the plots and wrote
+  the tables below from it. The model bench ran last, at commit bddfc43,
+  which adds the file of fitted parameters that the tables read and leaves
+  the circuit and the benches as they were. A figure in those tables is
+  given at every corner, including the rows that the specification sets at
+  tt alone.
+* The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
+  at commit ababb12, gave the off state, the supply-network and inductor
+  ranges and the figures at the ends of the IREF tolerance.
+* The mismatch run, ``make mismatch``, gave 300 fixed-seed samples of the
+  bias at tt.
+
+You can rerun one bench with
 ``signoff sim signoff/cahow.toml BENCH --corner CORNER``.
 
 Operating conditions
@@ -30,7 +81,7 @@ Operating conditions
    * - IREF
      - 200 uA, tolerance 5%, sunk into the IP, at least 0.2 V below VCC
    * - EN
-     - high amplifies, low turns Q1 and Q2 off
+     - CMOS levels to VCC, driven by the chip
    * - Source and load
      - 50 ohm
    * - Chip supply network ahead of VCC
@@ -40,64 +91,63 @@ Operating conditions
        2.44 GHz and a DC resistance from a tenth to a half of its 2.44 GHz
        loss
 
+Limits of use
+-------------
+
+These limits hold for the whole supply, temperature and IREF range.
+
+* Keep the available input power at or below -19.4 dBm if the collector must
+  stay within the kit's vce_max of 1.6 V. The collector's DC level is at most
+  1.30 V, but the RF swing adds to it, and the input level at which the peak
+  reaches 1.6 V is -19.4 dBm at fast_cold and -15.5 dBm at tt (datasheet run,
+  table `Large signal per corner`). At the input 1 dB point the peak is 1.48 to 2.34 V.
+  The kit gives vce_max as a card value, and the core was not judged for
+  lifetime under larger swings.
+* Keep VCC - V(IREF) at least 0.2 V for the mirror that feeds IREF. The IP
+  leaves 0.213 V at slow_cold (sign-off run).
+* Gate IREF at the chip for a true power-down. EN low turns Q1 and Q2 off,
+  but the IP still sinks the whole IREF through Mpd.
+* Use inductors with a Q of at least 10 and the DC resistance range above. A
+  lower Q raises the noise figure, and Le's DC resistance sets the mirror
+  ratio together with RE2.
+* The core has no ESD protection of its own. The pad ring must protect RFIN,
+  RFOUT, EN and IREF.
+
+Power-up and enable
+-------------------
+
+Drive EN high once VCC and IREF are present. The function bench ramps the
+supply at t = 0 and raises EN 300 ns later, when the supply and the mirror
+have settled. The output tone is then within 1 dB of its final level after
+80.7 to 120.5 ns over the corners, 90.6 ns at tt (datasheet run, table
+`Enable per corner`). If you raise EN together with the supply, allow for the mirror's own
+start as well.
+
+With EN low, Mpd pulls BIAS low and Q1 and Q2 carry at most 0.32 uA
+(slow_hot, IREF at 210 uA). The IP still sinks 210.0 to 212.9 uA of IREF over
+the corners, and the VCC pin draws at most 0.30 uA (slow_hot). These figures
+come from the sign-off run.
+
 Bias
 ----
 
 Q1's collector current and the supply power come from the bias bench, a
-transient from a supply ramp.
+transient from a supply ramp (datasheet run, table `Bias per corner`). The
+supply power includes IREF. The specification sets it at tt only, where it is
+2.87 mW. The other corners also move VCC, so the supply power is 2.49 mW at
+slow_hot and 2.50 mW at slow_cold (1.08 V) and 3.26 mW at fast_cold
+(1.32 V).
 
-.. list-table::
-   :header-rows: 1
+At the ends of the IREF tolerance the supply power at tt is at most 3.01 mW
+(210 uA). With the inductors' DC resistance at a tenth of their loss it is
+2.93 mW, because the mirror ratio rises to 11.25 when Le's resistance falls
+below the nominal that RE2 follows (sign-off run).
 
-   * - Corner
-     - I(Q1)
-     - I(Q1)/IREF
-     - Supply power
-     - VCC - V(IREF)
-     - Collector DC
-   * - tt
-     - 2.19 mA
-     - 11.00
-     - 2.87 mW
-     - 0.394 V
-     - 1.17 V
-   * - slow_hot
-     - 2.11 mA
-     - 10.66
-     - 
-     - 0.299 V
-     - 1.05 V
-   * - fast_cold
-     - 2.27 mA
-     - 11.33
-     - 
-     - 0.484 V
-     - 1.29 V
-   * - slow_cold
-     - 2.12 mA
-     - 10.85
-     - 
-     - 0.213 V
-     - 1.05 V
-
-The supply power includes the reference current, and the specification sets
-it at tt only. With IREF at 210 uA it is 3.01 mW, and with the inductors' DC
-resistance at a tenth of their loss it is 2.93 mW, because the mirror ratio
-rises to 11.25 when Le's resistance falls below the nominal that RE2 follows.
-
-Over 300 fixed-seed mismatch samples of the bias at tt (``make mismatch``), the
+Over 300 fixed-seed mismatch samples of the bias at tt (mismatch run), the
 supply power has a mean of 2.87 mW and a sigma of 0.127 mW, so the mean plus
 2.5 sigma is 3.19 mW, and the largest sample is 3.29 mW. The mirror ratio has a
 mean of 11.03 and a sigma of 0.53. The kit gives every npn13G2 instance a 10%
 area sigma, which the two-unit replica averages only in part.
-
-Off state
----------
-
-With EN low, Mpd pulls BIAS low and Q1 and Q2 carry at most 0.32 uA (slow_hot,
-IREF 210 uA). The IP still sinks the whole IREF through Mpd,
-210.0 to 212.9 uA over the corners, so the chip must gate IREF for a true
-power-down. The VCC pin then draws at most 0.30 uA (slow_hot).
 
 Source point
 ------------
@@ -169,74 +219,95 @@ NF and S11 worst over tt, slow_hot and fast_cold):
 The design run's own figures are in its output (``make design``), which
 printed every candidate beside its cascade.
 
-Performance
------------
+Small-signal performance
+------------------------
 
-From the sparam, noise, p1db and function benches. NF and S11 are the worst
-over 2.400 to 2.4835 GHz, K is the least from 0.1 to 10 GHz, and the function
-gain is the transducer gain of a -40 dBm tone after power-up.
+S21 is read at 2.44 GHz, S11 and NF are the worst over 2.400 to 2.4835 GHz,
+and K is the least from 0.1 to 10 GHz (datasheet run, table `Small signal per corner`).
+The band is shaded in the plot.
+
+.. image:: plots/sparameters.png
+
+.. image:: plots/nf_band.png
+
+Large-signal performance
+------------------------
+
+The p1db bench steps a 2.44 GHz tone through 14 levels from -36 dBm and reads
+the output power and the collector peak at each (datasheet run, table
+`Large signal per corner`). The levels are 3 dB apart near the 1 dB point, so the input
+P1dB is read to about 0.5 dB. The dashed curves are the model's law at the
+parameters fitted at the same corner.
+
+.. image:: plots/pout_pin.png
+
+.. image:: plots/collector_peak.png
+
+IIP3 comes from two tones at 2.44 and 2.45 GHz at three levels, -36, -31 and
+-26 dBm a tone, fitted on the 3:1 part of the IM3 curve. At tt the IM3 slope
+over the three levels is 3.008 (sign-off run), and IIP3 is -1.1 dBm. The table
+gives IIP3 at the other corners too, but only the slope at tt is held to 2.7 to
+3.3, so read the other corners as estimates.
+
+Generated tables
+----------------
+
+.. include:: datasheet_tables.rst
+
+Model
+-----
+
+model/cahow_lna.sv is a complex-baseband SystemVerilog model for chip
+simulation. Its waves are complex envelopes in peak volts on 50 ohm, so a wave
+of amplitude a carries a^2/100 W. On each rising edge of clk it adds the input
+noise of NF_DB over SAMPLE_RATE_HZ, compresses the amplitude by a cubic law
+a(1 - C3 a^2) that holds its peak above a = 1/sqrt(3 C3), and applies the gain
+and phase. EN low gives zero output, and an unknown EN gives NaN.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - S21
-     - S11
-     - NF
-     - K
-     - Input P1dB
-     - Collector peak at P1dB
-     - Function gain
-   * - tt
-     - 13.55 dB
-     - -13.7 dB
-     - 1.54 dB
-     - 1.100
-     - -10.0 dBm
-     - 1.92 V
-     - 13.52 dB
-   * - slow_hot
-     - 12.73 dB
-     - -18.6 dB
-     - 1.92 dB
-     - 1.084
-     - -13.9 dBm
-     - 1.48 V
-     - 12.71 dB
-   * - fast_cold
-     - 14.02 dB
-     - -10.0 dB
-     - 1.29 dB
-     - 1.138
-     - -7.7 dBm
-     - 2.34 V
-     - 14.01 dB
-   * - slow_cold
-     - 13.30 dB
-     - -18.1 dB
-     - 1.32 dB
-     - 1.080
-     - -12.4 dBm
-     - 1.59 V
-     - 13.25 dB
+   * - Port or parameter
+     - Description
+   * - clk
+     - sample clock, output registered on its rising edge
+   * - en
+     - the EN pin
+   * - rfin_i, rfin_q
+     - input wave, real and imaginary parts, peak V on 50 ohm
+   * - rfout_i, rfout_q
+     - output wave, real and imaginary parts, peak V on 50 ohm
+   * - GAIN_DB, PHASE_DEG
+     - S21 at 2.44 GHz
+   * - NF_DB
+     - noise figure at 2.44 GHz
+   * - C3
+     - cubic coefficient, in 1/V2
+   * - SAMPLE_RATE_HZ
+     - rate of clk, 200 MHz by default, which sets the noise bandwidth
+   * - SEED
+     - seed of the noise
 
-IIP3 at tt is +2.5 dBm, from one level of two tones of -32 dBm at 2.44 and
-2.45 GHz (iip3 bench). A single level is not a reliable intercept for this
-stage, and the three-level measurement is not built yet. Note that the
-collector swings above the 1.6 V that the kit's card gives as vce_max when the
-input nears its 1 dB point at the fast and typical corners. The compression
-levels are 3 dB apart near the 1 dB point, so the input P1dB is read to about
-0.5 dB.
+Take the parameters of your corner from the table `Model parameters per corner`. The model
+bench fits them to the extracted core at each corner: S21 and NF from
+small-signal decks at 2.44 GHz, and C3 from the stepped levels below 1 dB of
+compression. It then runs the model in Icarus at the transistors' input 1 dB
+point, and the output power there is within 0.04 to 0.32 dB of the
+transistors (table `Model error per corner`). The law is fitted below the 1 dB point and holds
+its peak beyond it, so above about 3 dB of compression the model's output
+power falls below the transistors' by up to 3.7 dB at slow_hot (plot above). Do
+not use the model for blocking or saturation studies beyond that point. It has
+no frequency response, no reverse transmission and no supply dependence.
 
 Supply network
 --------------
 
 The stability and gain rows hold over the chip's supply network ahead of VCC:
 0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin (sparam
-bench, every corner). Over that sweep the least K is 1.094 (slow_cold, 2 nH,
-20 pF), the greatest \|Delta\| 0.977 and the least S21 12.73 dB (slow_hot).
-With 2 nH and no pin capacitance, the input 1 dB point is -13.9 dBm at
-slow_hot (p1db bench).
+bench, every corner, sign-off run). Over that sweep the least K is 1.094
+(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.977 and the least S21
+12.73 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
+-13.9 dBm at slow_hot (p1db bench).
 
 The bypass is 50 pF so that a 100 pF pin behind 2 nH cannot ring against it
 with more than about 14 ohm at VT (schematic estimate). A smaller bypass buys
@@ -254,7 +325,7 @@ The inductors bench reads each model in place at 2.44 GHz: Q is 10.00 for Lg,
 Le and Ld, and the DC resistances are 2.76, 0.77 and 1.38 ohm at the nominal
 quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so the ratio is
 11.00 at tt. Over a tenth to a half of the loss, the ratio at tt moves from
-11.25 to 10.61, and every bias row still holds.
+11.25 to 10.61, and every bias row still holds (sign-off run).
 
 Area
 ----

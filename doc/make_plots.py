@@ -46,29 +46,29 @@ class Figure:
 
 
 TABLES = {
-    "Bias": [
+    "Bias per corner": [
         Figure("bias.ic_ma", "Q1 collector current", 2),
         Figure("bias.supply_power_mw", "Supply power", 2),
     ],
-    "Small signal": [
+    "Small signal per corner": [
         Figure("sparam.s21_db", "S21 at 2.44 GHz", 2),
         Figure("sparam.s11_db", "S11, worst over the band", 1),
         Figure("sparam.k_min", "Rollet K, least from 0.1 to 10 GHz", 3),
         Figure("noise.nf_db", "Noise figure, worst over the band", 2),
     ],
-    "Large signal": [
+    "Large signal per corner": [
         Figure("p1db.ip1db_dbm", "Input 1 dB point", 1),
         Figure("p1db.vc_peak_v", "Collector peak at the input 1 dB point", 2),
         Figure("p1db.pin_vc_limit_dbm",
                f"Largest input with the collector peak at or below {COLLECTOR_LIMIT_V:g} V", 1),
         Figure("iip3.iip3_dbm", "IIP3", 1),
     ],
-    "Enable": [
+    "Enable per corner": [
         Figure("function.wake_time_ns",
                "Wake-up time, EN 300 ns after the supply ramp to gain within 1 dB", 1,
                row="wake_time"),
     ],
-    "Model": [
+    "Model error per corner": [
         Figure("model.p1db_error_db",
                "Model output error at the transistors' input 1 dB point", 2),
     ],
@@ -458,11 +458,12 @@ def write_tables(path, config, values, corners, provenance, left_out, parameters
     if left_out:
         lines += [f"Left out of this run (--without-figure, --without-model): {', '.join(sorted(left_out))}.", ""]
 
+    # The datasheet includes these tables below its own "-" sections
     for title, figures in TABLES.items():
         chosen = [figure for figure in figures if figure.figure not in left_out]
         if not chosen:
             continue
-        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+        lines += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - Figure", "     - Unit"]
         lines += [f"     - {corner}" for corner in corners]
         for figure in chosen:
@@ -474,8 +475,8 @@ def write_tables(path, config, values, corners, provenance, left_out, parameters
     if parameters is None:
         lines += ["The model's parameters are left out of this run by --without-model.", ""]
     else:
-        title = "Model parameters"
-        lines += [title, "-" * len(title), "",
+        title = "Model parameters per corner"
+        lines += [title, "~" * len(title), "",
                   "Parameters of model/cahow_lna.sv as the model bench fits them to the "
                   "transistors at each corner.", "",
                   ".. list-table::", "   :header-rows: 1", "",
@@ -512,7 +513,7 @@ def main(argv=None):
     config = read_config(args.config)
     left_out = set(args.without_figure)
     if args.without_model:
-        left_out |= {figure.figure for figure in TABLES["Model"]}
+        left_out |= {figure.figure for figure in TABLES["Model error per corner"]}
 
     # Read and check every input before anything is written.
     log(f"reading the runs in {args.runs}")
