@@ -93,8 +93,11 @@ reading of the plan.
      - A model whose gain comes from the transient it is judged against would
        hide an error in its gain.
      - low
-     - The model takes its gain from the small-signal analysis.
-     - Not built yet. The model bench is listed in ``signoff/pending``.
+     - The model takes its gain and phase from the small-signal analysis
+       and only C3 from the transient levels.
+     - Row ``model_p1db`` on the model bench, whose s21 deck gives GAIN_DB
+       and PHASE_DEG. In the whole CI run at commit ababb12 it read at most
+       0.32 dB (tt) on the extracted core.
    * - R10
      - The replica's diode connection through RB2 is a two-pole loop with
        about 45 degrees of margin.
@@ -134,9 +137,9 @@ reading of the plan.
    * - C4
      - A signed model error passes however far the model reads low.
      - medium
-     - The model's error will be the absolute difference in dB.
-     - Not built yet. The rule stands in the model's row of
-       ``signoff/pending``.
+     - The model's error is the absolute difference in dB.
+     - ``tests/test_model_fit.py``: a model output 0.3 dB too high and one
+       0.3 dB too low give the same positive error.
 
 Second round: the first cut
 ---------------------------
@@ -145,8 +148,8 @@ The first cut was then read as a designer reads it at a review, from its
 netlists, its benches and the waveforms of its runs, and variants of the benches
 were run on a copy. One reviewer who had no part in the plan read the repaired
 plan and added S5. Failing cases are the first cut's, on the schematic with
-estimated wire loads. S4 and M3 belong to the model and the IIP3 levels, which
-are not built yet.
+estimated wire loads. The fixes of S4 and M3, the model and the IIP3 levels,
+came later and were judged on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +202,8 @@ are not built yet.
      - The model's law is a cubic limited at its own saturation, fitted by
        least squares in dB over the levels below the 1 dB point.
      - Row ``model_p1db`` on the model bench, met at every corner on the
-       extracted core (worst 0.32 dB at tt, ``signoff sim`` before commit
-       859123b, not yet in a whole CI run).
+       extracted core (worst 0.32 dB at tt in the whole CI run at commit
+       ababb12).
    * - S5
      - A damping resistor in series with the bypass sits in the tank's RF
        return. With 10 ohm, 20 pF and 2 nH at the pin, S21 at slow_hot fell by
@@ -222,14 +225,17 @@ are not built yet.
        kit's 1.6 V.
      - medium
      - The specification asks only for the report. The datasheet gives the
-       collector peak at the 1 dB point per corner.
-     - Reported row ``vc_peak`` on the p1db bench, every corner.
+       collector peak at the 1 dB point per corner and the largest input
+       that keeps the peak at or below 1.6 V.
+     - Reported rows ``vc_peak`` and ``pin_vc_limit`` on the p1db bench,
+       every corner (-19.4 dBm at fast_cold in the whole CI run at commit
+       ababb12).
    * - M3
      - One tone level gave an IIP3 of -2.1 dBm at tt, and -38 and -26 dBm per
        tone gave +1.4 and -3.0 dBm, with IM3 slopes of 3.7 and 2.6.
      - medium
      - The iip3 bench drives -36, -31 and -26 dBm per tone from the settled
        operating point at reltol 1e-5 and fits both lines.
-     - Row ``iip3_slope`` (2.7 to 3.3 at tt) on the iip3 bench. Before the
-       commit, ``signoff sim`` on the extracted core read a slope of 3.01 and
-       an IIP3 of -1.1 dBm at tt, not yet in a whole CI run.
+     - Row ``iip3_slope`` (2.7 to 3.3 at tt) on the iip3 bench. The whole CI
+       run at commit ababb12 read a slope of 3.008 and an IIP3 of -1.11 dBm
+       at tt on the extracted core.
