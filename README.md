@@ -111,7 +111,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
 One whole run of `.ci/run` on a clean clone at commit c5a422d took 1117 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 72 s of pytest (260 tests), 991 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught, and 40 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending was empty. `signoff run --release` on the same clone then ended SIGNOFF PASS on both configurations (949 s and 31 s), with replica_one_unit caught at 4.23 mW of supply power and enable_well_at_vcc at 3.20 uA of off current.
 
-`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (about 35 minutes with six ngspice runs at once). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (25 minutes with six ngspice runs at once on 8 cores). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
