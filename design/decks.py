@@ -1,6 +1,5 @@
 """ngspice decks for the source-point selection."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,6 +9,8 @@ from itertools import takewhile
 from pathlib import Path
 
 import numpy as np
+
+from measure.ngspice import kit_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -27,13 +28,6 @@ SUPPLY = "lsup=1n rsup=0.3 csup=20p"
 # cap_cmim at the typical cap corner (capacitors_mod.lib): area and perimeter terms
 CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 0.04e-15
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-"""
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 
 @dataclass
@@ -60,19 +54,9 @@ def corners():
             for entry in table["corner"]}
 
 
-def models_dir():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
-def write_spiceinit(folder):
-    osdi = models_dir() / "osdi"
-    lines = SPICEINIT + "".join(f"osdi {osdi / name}.osdi\n" for name in OSDI)
-    (Path(folder) / ".spiceinit").write_text(lines)
-
-
 def header(corner, title):
     """Title line and model header of one corner, as signoff writes them."""
-    models = models_dir() / "models"
+    models = kit_ngspice() / "models"
     return "\n".join([
         f"* {title} at {corner.name}",
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}",

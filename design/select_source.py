@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from design import chart, decks, tank  # noqa: E402
 from design import match as network  # noqa: E402
-from measure import cascade, noise, touchstone, twoport  # noqa: E402
+from measure import cascade, ngspice, noise, touchstone, twoport  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 FREQUENCY = 2.44e9
@@ -69,7 +69,7 @@ def say(message):
 def stage_twoport(corner, folder, iref, cells):
     """Simulate the stage at B and write its Touchstone file with the 290 K noise block."""
     folder.mkdir(parents=True, exist_ok=True)
-    decks.write_spiceinit(folder)
+    ngspice.write_spiceinit(folder)
     log = decks.run(decks.stage_deck(corner, folder, iref=iref, cells=cells))
     operating = decks.echoed(log)
     raw = touchstone.read_twoport(folder / "stage_raw.s2p")
@@ -198,7 +198,7 @@ def simulate_candidates(candidates, folder, iref, cells):
         for name in CORNERS:
             run_folder = folder / candidate.name / name
             run_folder.mkdir(parents=True, exist_ok=True)
-            decks.write_spiceinit(run_folder)
+            ngspice.write_spiceinit(run_folder)
             top = decks.candidate_cells(candidate.match, run_folder, cells)
             jobs.append((candidate, name, decks.lna_deck(table[name], run_folder, top, iref=iref, cells=cells)))
 

@@ -13,6 +13,7 @@ from .benchfiles import read_setup, report, run, run_folder
 from .errors import MeasurementError
 from .largesignal import input_p1db_dbm, small_signal_gain_db
 from .modelfit import amplitude_v, complex_gain, compression_db, fit_c3, model_ip1db_dbm, p1db_error_db
+from .ngspice import write_spiceinit
 from .p1db_post import measure_levels
 
 DECKS = ("s21", "nf", "levels")
@@ -36,16 +37,6 @@ def environment_file(name):
     if not path.is_file():
         raise MeasurementError(f"{name} {path}: no such file")
     return path
-
-
-def write_spiceinit(folder):
-    """Load the kit's compiled device models, one thread a run."""
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise MeasurementError("no compiled device models under $PDK_ROOT")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def run_deck(name, folder, root, header, netlist):
