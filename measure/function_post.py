@@ -1,16 +1,14 @@
 """Transient gain and wake-up time of the function bench."""
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from .benchfiles import read_setup, read_wave, report, run, run_folder
 from .errors import MeasurementError
 from .largesignal import available_power_dbm, dbm_from_peak
-from .spectrum import tone
+from .spectrum import sliding_amplitude, tone
 
 # Sliding amplitude window, in whole RF periods, stepped by one period
 WINDOW_PERIODS = 4
-POINTS_PER_PERIOD = 64
 SETTLED_DB = 1.0
 
 
@@ -23,37 +21,6 @@ def figures(folder):
     pin = available_power_dbm(abs(tone(time, source, *window)), setup["rsource"])
     pout = dbm_from_peak(abs(tone(time, output, *window)), setup["rload"])
     return {"gain_db": float(pout - pin), "pin_dbm": float(pin), "pout_dbm": float(pout)}
-
-
-def sliding_amplitude(time, value, frequency, origin, stop, periods=WINDOW_PERIODS):
-    """Peak amplitude of the tone in windows of `periods` periods, stepped by one period.
-
-    The windows start at origin + k / frequency, for every k whose window lies inside the
-    samples and ends by stop. Returns the window start times and their amplitudes.
-    """
-    period = 1.0 / frequency
-    keep = np.concatenate((np.diff(time) > 0, [True]))
-    time, value = time[keep], value[keep]
-
-    # Lay whole periods on a grid through origin
-    first = int(np.ceil((time[0] - origin) / period - 1e-9))
-    last = int(np.floor((min(stop, time[-1]) - origin) / period + 1e-9))
-    count = last - first
-    if count < periods:
-        raise MeasurementError(
-            f"samples from {time[0]:g} to {time[-1]:g} s hold fewer than {periods} periods")
-
-    # Resample by a cubic spline and sum each period's DFT bin
-    phase = np.arange(count * POINTS_PER_PERIOD) / POINTS_PER_PERIOD
-    grid = origin + (first + phase) * period
-    samples = CubicSpline(time, value)(np.clip(grid, time[0], time[-1]))
-    bins = (samples * np.exp(-2j * np.pi * phase)).reshape(count, POINTS_PER_PERIOD).sum(axis=1)
-
-    # Add up neighbouring periods into each window
-    total = np.concatenate(([0], np.cumsum(bins)))
-    windows = total[periods:] - total[:-periods]
-    starts = origin + (first + np.arange(len(windows))) * period
-    return starts, np.abs(windows) * 2.0 / (periods * POINTS_PER_PERIOD)
 
 
 def wake_time_ns(time, output, frequency, enable, start, stop):
@@ -73,7 +40,8 @@ def wake_time_ns(time, output, frequency, enable, start, stop):
     if reference <= 0:
         raise MeasurementError("the output carries no tone in the measurement window")
 
-    starts, amplitude = sliding_amplitude(time, output, frequency, enable, stop)
+    starts, amplitude = sliding_amplitude(time, output, frequency, enable, stop,
+                                         WINDOW_PERIODS)
     with np.errstate(divide="ignore"):
         error_db = np.abs(20 * np.log10(amplitude / reference))
     outside = np.nonzero(~(error_db <= SETTLED_DB))[0]

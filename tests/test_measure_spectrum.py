@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.errors import MeasurementError
-from measure.spectrum import tone
+from measure.spectrum import sliding_amplitude, tone
 
 FREQUENCY = 2.44e9
 
@@ -76,3 +76,26 @@ def test_bad_arguments(unequal_time):
     value[10] = np.nan
     with pytest.raises(MeasurementError, match="finite"):
         tone(time, value, FREQUENCY, 1e-9, 9e-9)
+
+
+@pytest.mark.parametrize("before, after", [(0.1, 0.4), (0.4, 0.1)])
+def test_sliding_amplitude_follows_a_step(unequal_time, before, after):
+    time = unequal_time(20e-9)
+    period = 1 / FREQUENCY
+    step = 24 * period
+    amplitude = np.where(time < step, before, after)
+    value = amplitude * np.sin(2 * np.pi * FREQUENCY * time + 0.4)
+    starts, found = sliding_amplitude(time, value, FREQUENCY, 0.0, 20e-9, 4)
+    print(f"step {before:g} to {after:g}: {len(starts)} windows")
+    assert starts[1] - starts[0] == pytest.approx(period)
+    assert found[starts + 4 * period <= step - 0.1 * period] == pytest.approx(before, rel=2e-3)
+    # the spline rings for a period after the jump
+    assert found[starts >= step + period] == pytest.approx(after, rel=2e-3)
+
+
+def test_sliding_amplitude_needs_whole_windows(unequal_time):
+    time = unequal_time(1e-9)
+    with pytest.raises(MeasurementError, match="fewer than 4 periods"):
+        sliding_amplitude(time, np.sin(2 * np.pi * FREQUENCY * time), FREQUENCY, 0.0, 1e-9, 4)
+    with pytest.raises(MeasurementError, match="finite"):
+        sliding_amplitude(time, np.full_like(time, np.nan), FREQUENCY, 0.0, 1e-9, 4)
