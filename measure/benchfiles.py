@@ -61,6 +61,23 @@ def read_setup(path, keys, list_keys=()):
     return setup
 
 
+# Largest difference between a stepped level's measured source power and its setup value
+LEVEL_TOLERANCE_DB = 0.2
+
+
+def stepped_windows(setup):
+    """Measurement window of each stepped level, from `settle` after its step to the end of its
+    `dwell`, as (level, start, stop)."""
+    if not 0 <= setup["settle"] < setup["dwell"]:
+        raise MeasurementError(
+            f"settle {setup['settle']:g} s must lie in [0, dwell {setup['dwell']:g} s)")
+    windows = []
+    for index, level in enumerate(setup["levels"]):
+        stop = setup["start"] + (index + 1) * setup["dwell"]
+        windows.append((level, stop - setup["dwell"] + setup["settle"], stop))
+    return windows
+
+
 def read_wave(path, columns):
     """Read an ngspice wrdata file (a name line, then time and values) with this many columns."""
     path = Path(path)

@@ -4,14 +4,14 @@ import math
 
 import numpy as np
 
-from .benchfiles import read_setup, read_wave, report, run, run_folder
+from .benchfiles import (LEVEL_TOLERANCE_DB, read_setup, read_wave, report, run, run_folder,
+                         stepped_windows)
 from .errors import MeasurementError
 from .largesignal import available_power_dbm, dbm_from_peak, iip3_dbm, intercept_fit
 from .spectrum import tone
 
 # Tone frequencies are rounded to this grid (Hz) to find the common period
 FREQUENCY_GRID = 1e3
-LEVEL_TOLERANCE_DB = 0.2
 
 
 def common_window(f1, f2, start, stop):
@@ -39,18 +39,14 @@ def measure_levels(folder):
     if not 0 < low < high:
         raise MeasurementError(
             f"tones {setup['f1']:g} and {setup['f2']:g} Hz must differ and be positive")
-    if not 0 <= setup["settle"] < setup["dwell"]:
-        raise MeasurementError(
-            f"settle {setup['settle']:g} s must lie in [0, dwell {setup['dwell']:g} s)")
     levels = setup["levels"]
     if len(levels) < 3 or np.any(np.diff(levels) <= 0):
         raise MeasurementError(f"levels must be three or more and increase, got {levels} dBm")
 
     pin, fund, im3 = [], [], []
-    for index, level_dbm in enumerate(levels):
+    for index, (level_dbm, start, stop) in enumerate(stepped_windows(setup)):
         # measure the end of each dwell, after the bias has settled from the step
-        stop = setup["start"] + (index + 1) * setup["dwell"]
-        window = common_window(low, high, stop - setup["dwell"] + setup["settle"], stop)
+        window = common_window(low, high, start, stop)
 
         # check both tones against the setup
         tones = []

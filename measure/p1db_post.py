@@ -2,13 +2,12 @@
 
 import numpy as np
 
-from .benchfiles import read_setup, read_wave, report, run, run_folder
+from .benchfiles import (LEVEL_TOLERANCE_DB, read_setup, read_wave, report, run, run_folder,
+                         stepped_windows)
 from .errors import MeasurementError
 from .largesignal import available_power_dbm, dbm_from_peak, input_p1db_dbm, small_signal_gain_db
 from .spectrum import tone
 
-# Largest difference between a level's measured source power and its setup value
-LEVEL_TOLERANCE_DB = 0.2
 
 # vce_max of npn13G2 in the kit's model card
 COLLECTOR_LIMIT_V = 1.6
@@ -22,14 +21,8 @@ def measure_levels(folder, stem="p1db"):
     setup = read_setup(folder / f"{stem}_setup.txt",
                        ("frequency", "rsource", "rload", "start", "dwell", "settle"), ("levels",))
     _, (time, output, source, collector) = read_wave(folder / f"{stem}_wave.txt", 4)
-    if not 0 <= setup["settle"] < setup["dwell"]:
-        raise MeasurementError(
-            f"settle {setup['settle']:g} s must lie in [0, dwell {setup['dwell']:g} s)")
-
     pin, pout, peak, mean = [], [], [], []
-    for index, level_dbm in enumerate(setup["levels"]):
-        stop = setup["start"] + (index + 1) * setup["dwell"]
-        start = stop - setup["dwell"] + setup["settle"]
+    for index, (level_dbm, start, stop) in enumerate(stepped_windows(setup)):
         source_power = available_power_dbm(
             abs(tone(time, source, setup["frequency"], start, stop)), setup["rsource"])
         if abs(source_power - level_dbm) > LEVEL_TOLERANCE_DB:
