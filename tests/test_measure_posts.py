@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure import function_post, iip3_post, p1db_post, sparam_post, twoport
+from measure.benchfiles import stepped_windows
 from measure.errors import MeasurementError
 from measure.largesignal import available_power_dbm, dbm_from_peak
 from measure.touchstone import read_twoport, write_twoport
@@ -329,3 +330,20 @@ def test_iip3_post_garbled_setup(tmp_path, unequal_time, write_wave):
 def test_power_helpers_match_posts():
     assert available_power_dbm(source_for_dbm(-40.0)) == pytest.approx(-40.0)
     assert dbm_from_peak(peak_for_dbm(-15.0)) == pytest.approx(-15.0)
+
+
+def test_stepped_windows_end_each_dwell():
+    setup = {"start": 40e-9, "dwell": 180e-9, "settle": 80e-9, "levels": [-36.0, -31.0, -26.0]}
+    windows = stepped_windows(setup)
+    print(windows)
+    assert [level for level, _, _ in windows] == [-36.0, -31.0, -26.0]
+    for index, (_, start, stop) in enumerate(windows):
+        assert stop == pytest.approx(40e-9 + (index + 1) * 180e-9)
+        assert start == pytest.approx(stop - 100e-9)
+
+
+@pytest.mark.parametrize("settle", [-1e-9, 180e-9, 200e-9])
+def test_stepped_windows_refuse_settle_outside_dwell(settle):
+    setup = {"start": 40e-9, "dwell": 180e-9, "settle": settle, "levels": [-36.0]}
+    with pytest.raises(MeasurementError, match="must lie in"):
+        stepped_windows(setup)
