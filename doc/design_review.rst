@@ -86,7 +86,7 @@ reading of the plan.
    * - R8
      - The planned runs add to about 90 CPU minutes against a 30 minute aim.
      - low
-     - p1db steps seven levels in one transient, and faults aim at short
+     - p1db steps fourteen levels in one transient, and faults aim at short
        benches.
      - ``make test`` prints the time of each configuration.
    * - R9

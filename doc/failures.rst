@@ -201,3 +201,15 @@ starts from the operating point, steps -36, -31 and -26 dBm per tone with 80 ns
 of settling, sets reltol to 1e-5 and fits both lines. IIP3 is -1.1 dBm at tt
 with an IM3 slope of 3.01 (``signoff sim`` of the iip3 bench, extracted core,
 before it was committed).
+
+Input 1 dB point read low between 3 dB steps
+   On the extracted core the p1db bench read the input 1 dB point at -10.00 dBm
+   at tt while the model bench, on finer levels of the same circuit, read
+   -9.21 dBm (``signoff run`` of the whole CI at commit c5a422d, read back from
+   both run folders). The gain falls slowly to -8.5 dBm and then steeply as the
+   collector saturates, so a straight line across -11 to -8 dBm put the 1 dB
+   point early, by 0.53 dB at slow_cold as well. Fix: the p1db bench steps
+   1.5 dB from -14.5 to -2 dBm, and the model bench runs the same deck instead
+   of a copy with its own levels. The p1db bench now reads -9.21 dBm at tt
+   (``signoff sim`` at tt).
+

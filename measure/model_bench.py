@@ -16,7 +16,8 @@ from .modelfit import amplitude_v, complex_gain, compression_db, fit_c3, model_i
 from .ngspice import write_spiceinit
 from .p1db_post import measure_levels
 
-DECKS = ("s21", "nf", "levels")
+# the model's small-signal decks, then the p1db bench's stepped levels
+DECKS = ("benches/model/s21.sp", "benches/model/nf.sp", "benches/p1db.sp")
 MODEL_SOURCES = ("model/cahow_lna.sv", "model/cahow_lna_point.sv")
 
 # Samples and seed of the model's run at the 1 dB point
@@ -39,13 +40,13 @@ def environment_file(name):
     return path
 
 
-def run_deck(name, folder, root, header, netlist):
-    """Fill a deck's include paths, run it in ngspice and fail on any error."""
-    template = (root / "benches/model" / f"{name}.sp").read_text()
-    deck = (template.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
-            .replace("@ROOT@", str(root)))
-    (folder / f"{name}.sp").write_text(deck)
-    print(f"model bench: running {name}.sp", file=sys.stderr)
+def run_deck(source, folder, header, netlist):
+    """Copy a bench deck with the corner's header and netlist after its title line, run it in
+    ngspice and fail on any error."""
+    title, _, body = source.read_text().partition("\n")
+    name = source.stem
+    (folder / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    print(f"model bench: running {source}", file=sys.stderr)
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False).returncode
@@ -93,7 +94,7 @@ def fit(folder):
     if not 0 < noise["nf_db"] < 20:
         raise MeasurementError(f"noise figure {noise['nf_db']:g} dB is not plausible")
 
-    pin, pout, _, _ = measure_levels(folder, "levels")
+    pin, pout, _, _ = measure_levels(folder)
     order = np.argsort(pin)
     pin, pout = pin[order], pout[order]
     gain_small = small_signal_gain_db(pin, pout)
@@ -126,9 +127,9 @@ def main():
     root = Path.cwd()
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
-    write_spiceinit(folder)
-    for name in DECKS:
-        run_deck(name, folder, root, header, netlist)
+    write_spiceinit(folder, sourcepath=root)
+    for deck in DECKS:
+        run_deck(root / deck, folder, header, netlist)
 
     figures, pin, pout = fit(folder)
     write_levels(folder, pin, pout, figures)

@@ -17,11 +17,16 @@ def kit_ngspice():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def write_spiceinit(folder):
-    """Write a .spiceinit that loads the kit's compiled device models, one thread a run."""
+def write_spiceinit(folder, sourcepath=None):
+    """Write a .spiceinit that loads the kit's compiled device models, one thread a run.
+
+    With sourcepath, a deck's relative .include paths are found under that folder.
+    """
     osdi = [kit_ngspice() / "osdi" / f"{name}.osdi" for name in OSDI]
     missing = [str(path) for path in osdi if not path.is_file()]
     if missing:
         raise MeasurementError(f"no compiled device model {', '.join(missing)}")
     lines = [*SETTINGS, *(f"osdi {path}" for path in osdi)]
+    if sourcepath is not None:
+        lines.append(f"setcs sourcepath = ( $sourcepath {Path(sourcepath).resolve()} )")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

@@ -13,14 +13,11 @@ from .spectrum import tone
 COLLECTOR_LIMIT_V = 1.6
 
 
-def measure_levels(folder, stem="p1db"):
-    """Return pin, pout (dBm), collector peak and collector mean (V) of each level, in time order.
-
-    The files are STEM_setup.txt and STEM_wave.txt in folder.
-    """
-    setup = read_setup(folder / f"{stem}_setup.txt",
+def measure_levels(folder):
+    """Return pin, pout (dBm), collector peak and collector mean (V) of each level, in time order."""
+    setup = read_setup(folder / "p1db_setup.txt",
                        ("frequency", "rsource", "rload", "start", "dwell", "settle"), ("levels",))
-    _, (time, output, source, collector) = read_wave(folder / f"{stem}_wave.txt", 4)
+    _, (time, output, source, collector) = read_wave(folder / "p1db_wave.txt", 4)
     pin, pout, peak, mean = [], [], [], []
     for index, (level_dbm, start, stop) in enumerate(stepped_windows(setup)):
         source_power = available_power_dbm(

@@ -1,12 +1,10 @@
 cahow model fit, S21 at 2.44 GHz on the extracted core
 
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/cells/ind_q10.spice
-.include @ROOT@/cells/cahow_lna.spice
-.include @ROOT@/benches/lib/iref_mirror.spice
-.include @ROOT@/benches/lib/chip_supply.spice
-.include @ROOT@/benches/lib/op_nodeset.spice
+.include cells/ind_q10.spice
+.include cells/cahow_lna.spice
+.include benches/lib/iref_mirror.spice
+.include benches/lib/chip_supply.spice
+.include benches/lib/op_nodeset.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
