@@ -52,9 +52,10 @@ IREF from a PMOS mirror. Three runs made the figures:
 * The datasheet run, ``make datasheet`` at commit 97b6343, ran the sparam,
   noise, bias, p1db, function, iip3 and model benches at tt, slow_hot,
   fast_cold and slow_cold, and ``doc/make_plots.py`` drew the plots and wrote
-  the tables below from it. The model bench ran last, at commit bddfc43,
-  which adds the file of fitted parameters that the tables read and leaves
-  the circuit and the benches as they were. A figure in those tables is
+  the tables below from it. The p1db and model benches were run again at
+  commit 520e193, whose p1db bench steps its levels 1.5 dB apart and which
+  the model bench shares. No other bench or circuit changed between those
+  commits. A figure in those tables is
   given at every corner, including the rows that the specification sets at
   tt alone.
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
@@ -96,11 +97,12 @@ Limits of use
 
 These limits hold for the whole supply, temperature and IREF range.
 
-* Keep the available input power at or below -19.4 dBm if the collector must
+* Keep the available input power at or below -19.3 dBm if the collector must
   stay within the kit's vce_max of 1.6 V. The collector's DC level is at most
   1.30 V, but the RF swing adds to it, and the input level at which the peak
-  reaches 1.6 V is -19.4 dBm at fast_cold and -15.5 dBm at tt (datasheet run,
-  table `Large signal per corner`). At the input 1 dB point the peak is 1.48 to 2.34 V.
+  reaches 1.6 V is -19.3 dBm at fast_cold and -15.5 dBm at tt (datasheet run,
+  table `Large signal per corner`). At the input 1 dB point the peak is 1.49
+  to 2.34 V.
   The kit gives vce_max as a card value, and the core was not judged for
   lifetime under larger swings.
 * Keep VCC - V(IREF) at least 0.2 V for the mirror that feeds IREF. The IP
@@ -235,9 +237,10 @@ Large-signal performance
 
 The p1db bench steps a 2.44 GHz tone through 14 levels from -36 dBm and reads
 the output power and the collector peak at each (datasheet run, table
-`Large signal per corner`). The levels are 3 dB apart near the 1 dB point, so the input
-P1dB is read to about 0.5 dB. The dashed curves are the model's law at the
-parameters fitted at the same corner.
+`Large signal per corner`). The levels are 1.5 dB apart from -14.5 to
+-2 dBm, because the gain falls slowly and then steeply as the collector
+saturates, and 3 dB steps put the 1 dB point up to 0.8 dB early. The dashed
+curves are the model's law at the parameters fitted at the same corner.
 
 .. image:: plots/pout_pin.png
 
@@ -307,7 +310,7 @@ The stability and gain rows hold over the chip's supply network ahead of VCC:
 bench, every corner, sign-off run). Over that sweep the least K is 1.094
 (slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.977 and the least S21
 12.73 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
--13.9 dBm at slow_hot (p1db bench).
+-13.7 dBm at slow_hot (p1db bench, datasheet run).
 
 The bypass is 50 pF so that a 100 pF pin behind 2 nH cannot ring against it
 with more than about 14 ohm at VT (schematic estimate). A smaller bypass buys
