@@ -59,7 +59,7 @@ IREF from a PMOS mirror. Three runs made the figures:
   given at every corner, including the rows that the specification sets at
   tt alone.
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
-  at commit ababb12, gave the off state, the supply-network and inductor
+  at commit ca302d3, gave the off state, the supply-network and inductor
   ranges and the figures at the ends of the IREF tolerance.
 * The mismatch run, ``make mismatch``, gave 300 fixed-seed samples of the
   bias at tt.

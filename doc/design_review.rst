@@ -96,7 +96,7 @@ reading of the plan.
      - The model takes its gain and phase from the small-signal analysis
        and only C3 from the transient levels.
      - Row ``model_p1db`` on the model bench, whose s21 deck gives GAIN_DB
-       and PHASE_DEG. In the whole CI run at commit ababb12 it read at most
+       and PHASE_DEG. In the whole CI run at commit ca302d3 it read at most
        0.32 dB (tt) on the extracted core.
    * - R10
      - The replica's diode connection through RB2 is a two-pole loop with
@@ -203,7 +203,7 @@ came later and were judged on the extracted core.
        least squares in dB over the levels below the 1 dB point.
      - Row ``model_p1db`` on the model bench, met at every corner on the
        extracted core (worst 0.32 dB at tt in the whole CI run at commit
-       ababb12).
+       ca302d3).
    * - S5
      - A damping resistor in series with the bypass sits in the tank's RF
        return. With 10 ohm, 20 pF and 2 nH at the pin, S21 at slow_hot fell by
@@ -228,8 +228,8 @@ came later and were judged on the extracted core.
        collector peak at the 1 dB point per corner and the largest input
        that keeps the peak at or below 1.6 V.
      - Reported rows ``vc_peak`` and ``pin_vc_limit`` on the p1db bench,
-       every corner (-19.4 dBm at fast_cold in the whole CI run at commit
-       ababb12).
+       every corner (-19.3 dBm at fast_cold in the whole CI run at commit
+       ca302d3).
    * - M3
      - One tone level gave an IIP3 of -2.1 dBm at tt, and -38 and -26 dBm per
        tone gave +1.4 and -3.0 dBm, with IM3 slopes of 3.7 and 2.6.
@@ -237,5 +237,5 @@ came later and were judged on the extracted core.
      - The iip3 bench drives -36, -31 and -26 dBm per tone from the settled
        operating point at reltol 1e-5 and fits both lines.
      - Row ``iip3_slope`` (2.7 to 3.3 at tt) on the iip3 bench. The whole CI
-       run at commit ababb12 read a slope of 3.008 and an IIP3 of -1.11 dBm
+       run at commit ca302d3 read a slope of 3.008 and an IIP3 of -1.11 dBm
        at tt on the extracted core.

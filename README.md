@@ -24,7 +24,7 @@ The tank has its own supply node VT inside the core. Ld returns to it, the undam
 
 ## Results
 
-Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF. They were made by the `signoff run signoff/cahow.toml` of the whole CI run at commit ababb12, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
+Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF. They were made by the `signoff run signoff/cahow.toml` of the whole CI run at commit ca302d3, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from the extracted core (`layout/cahow_core.py`, extrac
 | s21_mismatch | at least 11 dB | 13.42 dB | tt, 20 samples | extracted | sparam |
 | nf | at most 3.5 dB | 1.92 dB | slow_hot | extracted | noise |
 | nf_stretch (stretch) | at most 2.8 dB | 1.54 dB | tt | extracted | noise |
-| ip1db | at least -22 dBm | -13.9 dBm | slow_hot | extracted | p1db |
+| ip1db | at least -22 dBm | -13.7 dBm | slow_hot | extracted | p1db |
 | vc_peak (reported) | | 2.34 V | fast_cold | extracted | p1db |
 | iip3 (stretch) | at least -12 dBm | -1.1 dBm, three levels | tt | extracted | iip3 |
 | supply_power | at most 3.6 mW | 2.87 mW | tt | extracted | bias |
@@ -57,12 +57,12 @@ The project adds rows of its own. The IREF rows rerun the benches at both ends o
 | off_current | at most 1 uA | 0.32 uA | slow_hot | extracted | bias |
 | s21_iref | at least 11 dB | 12.67 dB | slow_hot, 190 uA | extracted | sparam |
 | nf_iref | at most 3.5 dB | 1.92 dB | slow_hot, 190 uA | extracted | noise |
-| ip1db_iref | at least -22 dBm | -14.1 dBm | slow_hot, 190 uA | extracted | p1db |
+| ip1db_iref | at least -22 dBm | -14.0 dBm | slow_hot, 190 uA | extracted | p1db |
 | supply_power_iref | at most 3.6 mW | 3.01 mW | tt, 210 uA | extracted | bias |
 | s21_supply | at least 11 dB | 12.73 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
 | stability_k_supply | above 1 | 1.094 | slow_cold, 2 nH, 20 pF | extracted | sparam |
 | stability_delta_supply | below 1 | 0.977 | fast_cold, 2 nH, 0 pF | extracted | sparam |
-| ip1db_supply | at least -22 dBm | -13.9 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
+| ip1db_supply | at least -22 dBm | -13.7 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
 | supply_power_dcr | at most 3.6 mW | 2.93 mW | tt, a tenth | extracted | bias |
 | vc_dc_dcr | at most 1.6 V | 1.30 V | fast_cold, a tenth | extracted | bias |
 | iref_headroom_dcr | at least 0.2 V | 0.213 V | slow_cold | extracted | bias |
@@ -72,7 +72,7 @@ The project adds rows of its own. The IREF rows rerun the benches at both ends o
 | off_vcc (reported) | | 0.30 uA | slow_hot | extracted | bias |
 | iip3_slope | 2.7 to 3.3 | 3.008 | tt | extracted | iip3 |
 | wake_time (reported) | | 80.7 to 120.5 ns | every corner, EN 300 ns after the supply ramp | extracted | function |
-| pin_vc_limit (reported) | | -19.4 dBm | fast_cold | extracted | p1db |
+| pin_vc_limit (reported) | | -19.3 dBm | fast_cold | extracted | p1db |
 
 The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
 
@@ -109,7 +109,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit c5a422d took 1117 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 72 s of pytest (260 tests), 991 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught, and 40 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending was empty. `signoff run --release` on the same clone then ended SIGNOFF PASS on both configurations (949 s and 31 s), with replica_one_unit caught at 4.23 mW of supply power and enable_well_at_vcc at 3.20 uA of off current.
+One whole run of `.ci/run` on a clean clone at commit ca302d3 took 1245 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 71 s of pytest (267 tests), 1127 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught (replica_one_unit at 4.23 mW of supply power, enable_well_at_vcc at 3.20 uA of off current), and 30 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending was empty. `signoff run --release` on the same clone then ended SIGNOFF PASS on both configurations (1253 s and 32 s), with the same figures.
 
 `make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (25 minutes with six ngspice runs at once on 8 cores). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
