@@ -111,7 +111,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
 One whole run of `.ci/run` on a clean clone at commit ca302d3 took 1245 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 71 s of pytest (267 tests), 1127 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught (replica_one_unit at 4.23 mW of supply power, enable_well_at_vcc at 3.20 uA of off current), and 30 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending was empty. `signoff run --release` on the same clone then ended SIGNOFF PASS on both configurations (1253 s and 32 s), with the same figures.
 
-`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (25 minutes with six ngspice runs at once on 8 cores). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (25 minutes with six ngspice runs at once on 8 cores at commit 97b6343, before the p1db bench stepped 14 levels, which made each p1db run about a fifth longer). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
