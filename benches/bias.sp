@@ -10,17 +10,18 @@
 .param lsup=1n csup=20p
 .param dcrshare=0.25
 
-* ramp the supply at the source side of the chip's network, then raise EN
+* ramp the supply at the source side of the chip's network, then wake with two clock cycles of precharge
 Vcc vsource 0 PWL(0 0 10n 0 110n {vdd})
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 PWL(0 0 150n 0 160n {vdd} 1000n {vdd} 1010n 0)
+Vpd pd 0 PWL(0 {vdd} 150n {vdd} 151n 0 1000n 0 1001n {vdd})
+Vpre pre 0 PWL(0 0 150n 0 151n {vdd} 212.5n {vdd} 213.5n 0)
 
 * feed the LNA from the chip's mirror at the pin, with ammeters at VCC and IREF
 Vsupply vcc vcc_pin 0
 Vfeed iref_out iref 0
 Iref ref 0 PWL(0 0 10n 0 110n {iref} 850n {iref} 860n {ioff})
 Xmirror iref_out ref vcc 0 iref_mirror
-Xdut rfin rfout vcc_pin 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc_pin 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rs rfin 0 50
 Rl rfout 0 50
 
@@ -29,10 +30,12 @@ Rl rfout 0 50
 Istep vcc iref PWL(0 0 550n 0 551n {0.1*iref} 850n {0.1*iref} 851n 0)
 
 * feed a second LNA from an ideal source, behind its own copy of the network
+* It is never powered down, because an ideal source into an open IREF pin has no solution.
 Vcc2 vsource2 0 PWL(0 0 10n 0 110n {vdd})
 Xsupply2 vsource2 vcc2 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Iideal vcc2 iref2 PWL(0 0 10n 0 110n {iref})
-Xideal rfin2 rfout2 vcc2 0 en iref2 cahow_lna dcrshare={dcrshare}
+Vlow low 0 0
+Xideal rfin2 rfout2 vcc2 0 low low iref2 cahow_lna dcrshare={dcrshare}
 Rs2 rfin2 0 50
 Rl2 rfout2 0 50
 
@@ -53,7 +56,7 @@ set num_threads=1
 * run power-up, step and power-down, at most 1 ns a step
 tran 0.5n 1500n 0 1n
 
-* measure settled with EN high
+* measure settled with PD low
 meas tran vcc_on avg v(vcc) from=450n to=500n
 meas tran icc_on avg i(vsupply) from=450n to=500n
 meas tran iin_on avg i(vfeed) from=450n to=500n
@@ -67,7 +70,7 @@ meas tran vbias_before avg v(iref) from=500n to=549n
 meas tran vbias_after avg v(iref) from=800n to=849n
 meas tran vbias_peak max v(iref) from=551n to=849n
 
-* measure Q1 and Q2 with EN low and IREF at 210 uA
+* measure Q1 and Q2, IREF and VCC with PD high and 210 uA asked of the mirror
 let iq1q2 = l.xdut.xle.l1#branch + v(xdut.xcore.xbias_e2)/(v(re2copy)/1m)
 meas tran ioff_q avg iq1q2 from=1400n to=1500n
 meas tran iref_off avg i(vfeed) from=1400n to=1500n

@@ -15,17 +15,19 @@ cahow whole amplifier from power-up, -40 dBm at 2.44 GHz
 .param start=300n stop=400n
 .param en_start=30n en_rise=1n
 
-* supply ramp at the source side of the chip's network, then EN
+* supply ramp at the source side of the chip's network, then PD low
 Vcc vsource 0 pwl(0 0 20n {vdd})
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 pwl(0 0 {en_start} 0 {en_start+en_rise} {vdd})
+Vpd pd 0 pwl(0 {vdd} {en_start} {vdd} {en_start+en_rise} 0)
+* precharge for two clock cycles, as the control logic does
+Vpre pre 0 pwl(0 0 {en_start} 0 {en_start+en_rise} {vdd} {en_start+62.5n} {vdd} {en_start+62.5n+en_rise} 0)
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
 
 * tone through 50 ohm, 50 ohm load
 Vsrc vs 0 dc 0 sin(0 {vsig} {frequency})
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} stop={stop}

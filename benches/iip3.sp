@@ -26,12 +26,13 @@ cahow two-tone intercept, 2.44 and 2.45 GHz, three stepped levels
 * read it 0.5 dB low at -38 dBm and 3 dB low at -44 dBm, so this deck tightens reltol.
 .options reltol=1e-5
 
-* supply, EN and IREF on from time zero, so the transient starts at the operating point
+* supply and IREF on and PD low from time zero, so the transient starts at the operating point
 * After a power-up ramp the bias still drifted at 400 ns and moved the IM3 product at -36 dBm
 * by 0.2 dB. From the operating point the product settles within 0.05 dB in 80 ns.
 Vcc vsource 0 dc {vdd}
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 dc {vdd}
+Vpd pd 0 dc 0
+Vpre pre 0 dc 0
 Iref ref 0 dc {iref}
 Xiref iref ref vcc 0 iref_mirror
 
@@ -39,7 +40,7 @@ Xiref iref ref vcc 0 iref_mirror
 Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2} {tend} {a2})
 Bsrc vs 0 V = v(amp)*(sin(2*pi*f1*time) + sin(2*pi*f2*time))
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam f1={f1} f2={f2} start={start} dwell={dwell} settle={settle} tend={tend}

@@ -13,17 +13,18 @@ cahow noise figure over 2.400 to 2.4835 GHz
 .options sparse
 .csparam tkelvin={tcorner+273.15}
 
-* supply through the chip's network, EN and the IREF feed at the pin
+* supply through the chip's network, PD and PRE low, and the IREF feed at the pin
 Vcc vsource 0 {vdd}
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 {vdd}
+Vpd pd 0 0
+Vpre pre 0 0
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
 
 * amplifier: 50 ohm source held at 290 K, noiseless 50 ohm load
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin 50 dtemp={16.85-tcorner}
-Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50 noisy=0
 
 * calibration pad: matched 3 dB T pad (loss exactly 2) at the circuit temperature

@@ -26,10 +26,12 @@ cahow input 1 dB compression at 2.44 GHz, stepped levels
 .param t9={start+9*dwell} t10={start+10*dwell} t11={start+11*dwell} t12={start+12*dwell}
 .param t13={start+13*dwell} tend={start+14*dwell}
 
-* supply ramp at the source side of the chip's network, then EN
+* supply ramp at the source side of the chip's network, then PD low
 Vcc vsource 0 pwl(0 0 20n {vdd})
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 pwl(0 0 30n 0 31n {vdd})
+Vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+* precharge for two clock cycles, as the control logic does
+Vpre pre 0 pwl(0 0 30n 0 31n {vdd} 92.5n {vdd} 93.5n 0)
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
 
@@ -41,7 +43,7 @@ Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2}
 + {t12} {a11} {t12+edge} {a12} {t13} {a12} {t13+edge} {a13} {tend} {a13})
 Bsrc vs 0 V = v(amp)*sin(2*pi*frequency*time)
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} dwell={dwell} settle={settle} tend={tend}

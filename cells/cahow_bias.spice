@@ -1,14 +1,14 @@
 * cahow replica bias
 
-.subckt cahow_bias IREF B EN VCC GND
+.subckt cahow_bias IREF B PD PRE VCC GND
 
 * base feed, one rhigh unit of 5.3 kohm
 * RB is about half the usual 10 kohm because Ib*RB adds to V(IREF), and at slow_cold
 * (1.08 V, -20 C, rhigh 38% high) a 10 kohm feed leaves under 0.2 V of IREF headroom.
-XRB IREF B GND rhigh w=1u l=3.5u  $ 5.3 kohm, Ib1*RB = 14 mV at tt, headroom 0.206 V at slow_cold and 210 uA
+XRB F B GND rhigh w=1u l=3.5u  $ 5.3 kohm, Ib1*RB = 14 mV at tt, headroom 0.206 V at slow_cold and 210 uA
 
 * replica base feed, 11 units of the same segment
-XRB2a IREF n1 GND rhigh w=1u l=3.5u  $ RB2 = 11*RB, so Ib2*RB2 equals Ib1*RB
+XRB2a F n1 GND rhigh w=1u l=3.5u  $ RB2 = 11*RB, so Ib2*RB2 equals Ib1*RB
 XRB2b n1 n2 GND rhigh w=1u l=3.5u
 XRB2c n2 n3 GND rhigh w=1u l=3.5u
 XRB2d n3 n4 GND rhigh w=1u l=3.5u
@@ -33,10 +33,24 @@ XRE2 E2 GND GND rppd w=24u l=0.5u  $ 8.33 ohm at tt, 11 times Le's nominal DC re
 * diode node decoupling
 XCdec IREF GND cap_cmim w=40u l=40u  $ 2.4 pF, loop crossover 180 to 320 MHz, no overshoot at any corner
 
-* enable shunt
-* The well is tied to BIAS, not VCC. With the well at VCC the body effect holds BIAS near
-* 0.53 V at slow_hot with 210 uA of IREF, and Q1 and Q2 still carry 3.2 uA. VCC is then
-* left unconnected inside this block.
-XMpd GND EN IREF IREF sg13_lv_pmos w=200u l=0.13u ng=20 as=34p ad=37.4p ps=206.8u pd=227.5u  $ sinks 210 uA at 0.45 V at slow_hot, Q1 and Q2 then carry 0.32 uA
+* base feed switch
+* Both base feeds hang from F, so the switch's drop is common to B and B2 and leaves the
+* ratio alone. Only base current flows in it, so it costs IREF headroom Ib*Rsw, not IREF*Rsw.
+* PD high opens it, and with Q2's base held low no DC path is left from the IREF pin.
+XMsw F PD IREF IREF sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ about 0.5 kohm at slow_cold, 3 uA of base current drops 1.5 mV
+
+* base clamps
+XMb B PD GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ discharges B (6.2 pF behind Cblk) in about 10 ns, 2 fF on the RF base
+XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ Q2's base, only Cff and Q2's base to discharge
+
+* precharge
+* PRE high puts a weak bypass across RB, so B charges faster in the first cycles of a wake.
+* A strong one (w=5u) drove B towards V(IREF), which floats up to VCC while PD is high, and Q1
+* drew 11 to 14 times its current. This one only lowers the feed resistance, so B overshoots
+* by a few mV, and the VCC current peaked at 1.06 times its settled value in schematic runs
+* at the four corners.
+XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate
+XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpre B PREB IREF IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
 
 .ends cahow_bias

@@ -12,17 +12,18 @@ cahow model fit, noise figure at 2.44 GHz on the extracted core
 * KLU breaks .noise
 .options sparse
 
-* supply through the chip's network, EN and the IREF feed at the pin
+* supply through the chip's network, PD and PRE low, and the IREF feed at the pin
 Vcc vsource 0 {vdd}
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
-Ven en 0 {vdd}
+Vpd pd 0 0
+Vpre pre 0 0
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
 
 * 50 ohm source held at 290 K, noiseless 50 ohm load
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin 50 dtemp={16.85-tcorner}
-Xdut rfin rfout vcc 0 en iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50 noisy=0
 
 .control

@@ -1,5 +1,5 @@
 * typed-in extracted core with Cblk drawn as two caps between IN and b, which the design run refuses
-.subckt cahow_core IN E C VT OUT VCC GND EN IREF
+.subckt cahow_core IN E C VT OUT VCC GND PD PRE IREF
 X0 OUT GND cap_cmim l=30.19u w=30.19u
 X1 IN b cap_cmim l=42.4u w=42.4u
 X10 b IN cap_cmim l=42.4u w=42.4u
@@ -11,7 +11,7 @@ X6 C OUT cap_cmim l=37.43u
 + w=37.43u
 X7 VT GND cap_cmim l=69u w=69u
 X8 VCC VT GND rppd l=0.5u w=20u b=0
-X9 GND EN IREF IREF sg13_lv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
+X9 GND PD IREF IREF sg13_lv_pmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
 Cw0 GND IN 1.0e-14
 Cw1 IN b 7.5e-15
 Cw2 C b 4e-16
