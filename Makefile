@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := sparam noise bias function p1db iip3 inductors
+TT_BENCHES := sparam noise bias function p1db iip3 inductors wake
 
-.PHONY: all deps sim design layout rules plot model test pytest signoff mismatch crossings datasheet clean
+.PHONY: all deps sim design layout rules plot model rtl test pytest signoff mismatch crossings datasheet clean
 
 all: test
 
@@ -44,13 +44,20 @@ model:
 	iverilog -g2012 -Wall -o build/model/cahow_lna_tb.vvp model/cahow_lna.sv model/cahow_lna_tb.sv
 	vvp -n build/model/cahow_lna_tb.vvp
 
-test: layout rules model pytest signoff
+# compile the control logic for the wake bench's d_cosim instance
+rtl: build/rtl/cahow_ctrl_wake.vvp
+
+build/rtl/cahow_ctrl_wake.vvp: rtl/cahow_ctrl.sv benches/wake_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cahow_ctrl_wake -o $@ rtl/cahow_ctrl.sv benches/wake_ctrl.sv
+
+test: layout rules model rtl pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, whole, and time each one
-signoff: deps
+signoff: deps rtl
 	@echo "== pending"; test -f signoff/pending || { echo "signoff/pending: no such file"; exit 1; }; \
 	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 	@for config in $(CONFIGS); do \
