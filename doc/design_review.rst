@@ -216,10 +216,13 @@ came later and were judged on the extracted core.
    * - M1
      - With EN low the IP still sinks the whole IREF through Mpd.
      - medium
-     - The datasheet states the off-state IREF and VCC currents. A defined
-       power-down is later work.
-     - Reported rows ``off_iref`` and ``off_vcc`` on the bias bench, every
-       corner.
+     - Mpd is gone. PD opens a PMOS switch in the common top of the two base
+       feeds and clamps both bases to ground, which leaves no DC path from the
+       IREF pin (third round, P4 and the power-down section of the
+       datasheet).
+     - Rows ``off_iref``, ``off_vcc`` and ``off_current`` (at most 1 uA) on
+       the bias bench, every corner, and the planted fault
+       ``feed_switch_gate_grounded``, which ``off_iref`` catches.
    * - M2
      - The collector peaks at 2.41 V at the 1 dB point at fast_cold, above the
        kit's 1.6 V.
@@ -239,3 +242,82 @@ came later and were judged on the extracted core.
      - Row ``iip3_slope`` (2.7 to 3.3 at tt) on the iip3 bench. The whole CI
        run at commit ca302d3 read a slope of 3.008 and an IIP3 of -1.11 dBm
        at tt on the extracted core.
+
+Third round: power-down, wake-up and bias code
+----------------------------------------------
+
+The plan for the power-down, the wake-up and the bias code was read with the
+same method before it was built. Failing cases are the plan's, worked by hand
+or in scratch runs on the schematic with estimated wire loads. P1, P5 and P7
+belong to the bias code, which the next step builds, and stand in
+``signoff/pending`` under the key ``bias-code`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - RE2 balances Le's DC drop, so a ballast code can only raise the
+       current, and a scaled copy of IREF sourced from VCC gives 3.62 mW at
+       code 7 with its PMOS at 0.13 V at slow_cold.
+     - high
+     - A bipolar DAC of equal replica units steered between BIAS and VT, not
+       built yet.
+     - Next step, the bias code: rows ``default_current``, ``trim_step``,
+       ``iref_headroom`` at every code and ``supply_power_code7``. Pending
+       under ``bias-code``.
+   * - P2
+     - An RB bypass held to the end of the count overdrives Q1 (1.65 times
+       its current at tt, 2.4 times at slow_cold) and settles after rdy.
+     - high
+     - The precharge is its own phase of PRE_CYCLES (two cycles), and the
+       bypass is a narrow PMOS (0.3 um) that only lowers the feed resistance.
+       A 5 um bypass drove 11 to 14 times Q1's current (doc/failures.rst).
+     - Rows ``wake_surge`` and ``rdy_margin`` on the wake bench, every
+       corner, with the control logic's own precharge.
+   * - P3
+     - 200 ns of wake needs 8 cycles, so en to rdy would exceed its targets.
+     - medium
+     - At most 12 cycles from en to rdy. With PRE_CYCLES = 2 and
+       WAKE_CYCLES = 4, rdy rises on the tenth clk edge after en.
+     - Row ``en_to_rdy`` on the wake bench, every corner, and the testbench's
+       count check (row ``ctrl_failures``).
+   * - P4
+     - If en falls and clk stops within about three cycles, a synchronised
+       power-down never happens and the amplifier draws 2.87 mW in sleep.
+     - high
+     - en low and rst_n low set pd and clear rdy and the state
+       asynchronously. Only the wake passes the synchroniser.
+     - Testbench cases for clk stopped right after en falls, en toggled with
+       clk absent and en pulses shorter than a cycle (row
+       ``ctrl_failures``). The planted fault ``ctrl_sync_power_down`` powers
+       down through the synchroniser and ``ctrl_failures`` catches it. Rows
+       ``stopped_vcc`` and ``stopped_iref`` on the wake bench hold the
+       currents after clk stops one cycle after en falls.
+   * - P5
+     - Code sweeps on transients would overrun the CI budget.
+     - medium
+     - Code loops on the bias bench alone in CI, transients at other codes
+       in ``make modes``, not built yet.
+     - Next step, the bias code and its modes. ``.ci/run`` prints each
+       configuration's time. Pending under ``modes``.
+   * - P6
+     - t set on the edge at which pd falls moves T while PD is low.
+     - low
+     - t loads trim one edge before pd falls, and only then.
+     - Testbench checks that t never changes while pd is low and that a trim
+       change while on is ignored until the next wake (row
+       ``ctrl_failures``).
+   * - P7
+     - A step measured against the default current spreads 5.8 to 10.6% and
+       cannot stay within 4 to 8%.
+     - medium
+     - Steps are measured against the lower code's current, with equal
+       units switched 1, 2 and 4 and ballast near l = 22u. Not built yet.
+     - Next step, the bias code: ``trim_step`` at every corner and with 20
+       mismatch samples. Pending under ``bias-code``.

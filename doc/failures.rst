@@ -213,3 +213,24 @@ Input 1 dB point read low between 3 dB steps
    of a copy with its own levels. The p1db bench now reads -9.21 dBm at tt
    (``signoff sim`` at tt).
 
+
+Off state that still sank IREF
+   With EN low, Mpd held BIAS near 0.45 V and Q1 and Q2 carried under 1 uA,
+   but the IP still sank 210.0 to 212.9 uA of IREF (bias bench, every corner,
+   extracted core). Cause: Mpd turned the amplifier off by taking the whole
+   reference current to ground. Fix: Mpd is gone. A PMOS switch in the common
+   top of RB and RB2 opens with PD high and two NMOS clamps hold B and B2 at
+   ground, so the chip's mirror goes into triode and delivers nothing. The
+   switch carries base current only, so it costs about 1.5 mV of IREF
+   headroom at slow_cold.
+
+Strong precharge bypass
+   A 5 um PMOS across RB, on for 31 to 62.5 ns at the start of a wake, made Q1
+   draw 11 to 14 times its settled current (scratch wake runs on the schematic
+   with estimated wire loads, four corners, not kept). Cause: with PD high no
+   current flows into the IREF pin, so the chip's mirror pulls V(IREF) up to
+   VCC, and a strong bypass hands that voltage straight to B before Cdec
+   discharges. Fix: the bypass is 0.3 um wide, of the order of RB, so it only
+   shortens the charging of Cblk and Csh. A 0.5 um bypass still peaked at
+   1.45 to 1.53 times at fast_cold, and 0.3 um peaked at 1.06 at most over
+   the four corners in the same scratch runs.
