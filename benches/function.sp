@@ -31,8 +31,6 @@ Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} stop={stop}
-* EN crosses half of VCC halfway up its edge
-.csparam enable={en_start+en_rise/2}
 
 .control
 set num_threads=1
@@ -48,6 +46,5 @@ echo "start $&const.start" >> function_setup.txt
 echo "stop $&const.stop" >> function_setup.txt
 echo "rsource 50" >> function_setup.txt
 echo "rload 50" >> function_setup.txt
-echo "enable $&const.enable" >> function_setup.txt
 .endc
 .end

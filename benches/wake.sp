@@ -74,7 +74,7 @@ tran 10p $&const.stop 0 10p
 * hand the waves to the post step
 set wr_singlescale
 set wr_vecnames
-wrdata wake_wave.txt v(rfout) i(vsupply) i(vfeed) l.xdut.xld.l1#branch v(clk) v(en) v(pd) v(rdy)
+wrdata wake_wave.txt v(rfout) i(vsupply) i(vfeed) l.xdut.xld.l1#branch v(clk) v(en) v(pd) v(pre) v(rdy)
 echo "frequency $&const.frequency" > wake_setup.txt
 echo "vdd $&const.vdd" >> wake_setup.txt
 echo "ref_start $&const.ref_start" >> wake_setup.txt

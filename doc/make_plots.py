@@ -21,14 +21,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.p1db_post import COLLECTOR_LIMIT_V, measure_levels  # noqa: E402
+from measure.spectrum import sliding_amplitude  # noqa: E402
 from measure.touchstone import read_twoport  # noqa: E402
 
 SCRIPT = "doc/make_plots.py"
-BENCHES = ("sparam", "noise", "bias", "p1db", "function", "iip3", "model")
+BENCHES = ("sparam", "noise", "bias", "p1db", "function", "iip3", "wake", "model")
 SPARAM_FILE = "cahow_lna.s2p"
 NF_FILE = "nf_band.txt"
 MODEL_FILE = "model_levels.txt"
 MODEL_COLUMNS = ("pin_dbm", "pout_transistor_dbm", "pout_model_dbm")
+WAKE_FILE = "wake_wave.txt"
+WAKE_COLUMNS = ("time", "v(rfout)", "v(en)", "v(pd)", "v(pre)", "v(rdy)")
+WAKE_FREQUENCY_HZ = 2.44e9
+WAKE_WINDOW_PERIODS = 4
 SPAN_HZ = (0.1e9, 10e9)
 BAND_HZ = (2.400e9, 2.4835e9)
 COLOURS = {"tt": "#1f77b4", "slow_hot": "#d62728", "fast_cold": "#2ca02c", "slow_cold": "#9467bd"}
@@ -41,8 +46,6 @@ class Figure:
     figure: str
     label: str
     decimals: int
-    # A row judged under fixed conditions (`at`) instead of at plain corners
-    row: str = ""
 
 
 TABLES = {
@@ -63,10 +66,19 @@ TABLES = {
                f"Largest input with the collector peak at or below {COLLECTOR_LIMIT_V:g} V", 1),
         Figure("iip3.iip3_dbm", "IIP3", 1),
     ],
-    "Enable per corner": [
-        Figure("function.wake_time_ns",
-               "Wake-up time, EN 300 ns after the supply ramp to gain within 1 dB", 1,
-               row="wake_time"),
+    "Wake-up per corner": [
+        Figure("wake.en_to_rdy_ns", "en rising to rdy rising", 1),
+        Figure("wake.wake_time_ns", "PD falling to the tone within 0.5 dB for good", 1),
+        Figure("wake.rdy_margin_ns", "rdy after the tone has settled", 1),
+        Figure("wake.wake_surge", "Peak VCC current over its settled value", 3),
+        Figure("wake.off_time_ns", "en falling to Q1 below 1% of its current", 1),
+    ],
+    "Off state per corner": [
+        Figure("bias.off_current_ua", "Q1 and Q2 with PD high, IREF at 210 uA", 4),
+        Figure("bias.off_iref_ua", "IREF pin with PD high, mirror asked for 210 uA", 4),
+        Figure("bias.off_vcc_ua", "VCC pin with PD high", 4),
+        Figure("wake.stopped_iref_ua", "IREF pin after en falls and clk stops", 4),
+        Figure("wake.stopped_vcc_ua", "VCC pin after en falls and clk stops", 4),
     ],
     "Model error per corner": [
         Figure("model.p1db_error_db",
@@ -178,46 +190,27 @@ def plain_rows(config, figure):
             if spec.get("figure") == figure and "at" not in spec and "samples" not in spec]
 
 
-def conditioned_row(config, figure, name):
-    """The configuration's row `name` on figure, judged under fixed conditions."""
-    specs = [spec for spec in config.get("spec", [])
-             if spec.get("name") == name and spec.get("figure") == figure]
-    if len(specs) != 1 or "at" not in specs[0] or "samples" in specs[0]:
-        raise DatasheetError(
-            f"the configuration has no single row {name} that judges {figure} under fixed "
-            "conditions (at) without samples")
-    return specs
-
-
 def collect_figure(config, values, corners, chosen):
     """Value and unit of a table figure at each run corner, from the bench's values.csv.
 
     signoff sim --corner runs every row at the corners it is given, so each figure must be
-    there at every corner of the runs. A conditioned row's place is its corner followed by
-    its conditions, and it must hold one place a corner.
+    there at every corner of the runs.
     """
     figure = chosen.figure
     bench = figure.split(".")[0]
     path, rows = values[bench]
-    specs = conditioned_row(config, figure, chosen.row) if chosen.row else plain_rows(config, figure)
+    specs = plain_rows(config, figure)
     if not specs:
         raise DatasheetError(
             f"no row of the configuration judges {figure} at a plain corner, so {path} cannot "
             "hold it")
     names = {spec["name"] for spec in specs}
 
-    found, units, places = {}, set(), {}
+    found, units = {}, set()
     for row in rows:
-        corner = row["where"].split(" ", 1)[0] if chosen.row else row["where"]
+        corner = row["where"]
         if row["row"] not in names or corner not in corners:
             continue
-        if chosen.row:
-            if row["where"] == corner:
-                raise DatasheetError(f"{path}: row {chosen.row} at {corner} has no conditions")
-            place = places.setdefault(corner, row["where"])
-            if place != row["where"]:
-                raise DatasheetError(f"{path}: row {chosen.row} is at both '{place}' and "
-                                     f"'{row['where']}'")
         previous = found.setdefault(corner, row["value"])
         if not math.isclose(previous, row["value"], rel_tol=1e-9, abs_tol=1e-12):
             raise DatasheetError(
@@ -344,6 +337,26 @@ def load_model_parameters(runs, corners):
     return parameters
 
 
+def slowest_wake(config, values, corners):
+    """The corner with the longest wake-up time."""
+    times, _ = collect_figure(config, values, corners, Figure("wake.wake_time_ns", "", 1))
+    return max(corners, key=lambda corner: times[corner])
+
+
+def load_wake(runs, corner):
+    """Logic levels and the RFOUT envelope of the wake bench at one corner."""
+    path = run_folder(runs, "wake", corner) / WAKE_FILE
+    time, output, enable, power_down, precharge, ready = read_columns(path, WAKE_COLUMNS)
+    try:
+        starts, amplitude = sliding_amplitude(time, output, WAKE_FREQUENCY_HZ, time[0], time[-1],
+                                              WAKE_WINDOW_PERIODS)
+    except MeasurementError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    centres = starts + WAKE_WINDOW_PERIODS / WAKE_FREQUENCY_HZ / 2
+    logic = {"en": enable, "pd": power_down, "pre": precharge, "rdy": ready}
+    return time, logic, (centres, amplitude)
+
+
 # plots
 
 def new_figure(rows=1, columns=1):
@@ -444,6 +457,26 @@ def plot_collector(curves, path, provenance):
     save(figure, path, provenance, f"figures from {provenance['view']}")
 
 
+def plot_wake(corner, wake, path, provenance):
+    """Logic levels and the RFOUT envelope through a wake and a power-down."""
+    time, logic, (centres, amplitude) = wake
+    figure, axes = plt.subplots(len(logic) + 1, 1, figsize=(SIZE_IN[0], SIZE_IN[1] * 1.25),
+                                dpi=DPI, sharex=True,
+                                gridspec_kw={"height_ratios": [1] * len(logic) + [3]})
+    for axis, (name, level) in zip(axes, logic.items()):
+        axis.plot(time * 1e9, level, color="black", linewidth=0.8)
+        axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
+        axis.set_yticks([])
+        axis.grid(True, axis="x", linewidth=0.3)
+    envelope = axes[-1]
+    envelope.plot(centres * 1e9, amplitude * 1e3, color=COLOURS.get(corner), linewidth=1)
+    label_axis(envelope, "Time (ns)", "RFOUT amplitude (mV)")
+    axes[0].set_title(f"Wake-up and power-down at {corner}, -40 dBm at 2.44 GHz, clk 32 MHz",
+                      fontsize=9)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, provenance, f"figures from {provenance['view']}, wake bench at {corner}")
+
+
 # tables
 
 def format_value(value, decimals):
@@ -539,6 +572,8 @@ def main(argv=None):
     levels = load_levels(args.runs, corners)
     model = None if args.without_model else load_model(args.runs, corners)
     parameters = None if args.without_model else load_model_parameters(args.runs, corners)
+    slowest = slowest_wake(config, values, corners)
+    wake = load_wake(args.runs, slowest)
 
     commit = git_commit()
     provenance = {
@@ -555,6 +590,7 @@ def main(argv=None):
     plot_nf(nf, plots / "nf_band.png", provenance)
     plot_pout(levels, model, plots / "pout_pin.png", provenance)
     plot_collector(levels, plots / "collector_peak.png", provenance)
+    plot_wake(slowest, wake, plots / "wake.png", provenance)
     write_tables(args.doc / "datasheet_tables.rst", config, values, corners, provenance,
                  left_out, parameters)
 

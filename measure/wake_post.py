@@ -7,7 +7,7 @@ from .errors import MeasurementError
 from .spectrum import samples_in_order, sliding_amplitude, tone
 
 WAVE_COLUMNS = ("time", "v(rfout)", "i(vsupply)", "i(vfeed)", "l.xdut.xld.l1#branch",
-                "v(clk)", "v(en)", "v(pd)", "v(rdy)")
+                "v(clk)", "v(en)", "v(pd)", "v(pre)", "v(rdy)")
 
 # Sliding amplitude window, in whole RF periods, stepped by one period
 WINDOW_PERIODS = 4
@@ -146,7 +146,7 @@ def figures(folder):
     names, columns = read_wave(folder / "wake_wave.txt", len(WAVE_COLUMNS))
     if [name.lower() for name in names] != list(WAVE_COLUMNS):
         raise MeasurementError(f"wake_wave.txt: expected columns {WAVE_COLUMNS}, got {names}")
-    time, output, supply, feed, collector, clock, enable, power_down, ready = columns
+    time, output, supply, feed, collector, clock, enable, power_down, _, ready = columns
     frequency, half = setup["frequency"], setup["vdd"] / 2
     ref_start, ref_stop = setup["ref_start"], setup["ref_stop"]
 

@@ -1,4 +1,4 @@
-"""Wake-up time, collector limit and the datasheet generator."""
+"""Collector limit and the datasheet generator."""
 
 import shutil
 import subprocess
@@ -8,89 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import function_post
 from measure.errors import MeasurementError
 from measure.p1db_post import collector_limit_dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FREQUENCY = 2.44e9
-PERIOD = 1 / FREQUENCY
-ENABLE, START, STOP = 5e-9, 30e-9, 40e-9
-
-
-# wake_time_ns
-
-def stepped_wave(time, step, before=0.01, after=0.2):
-    """Output tone of amplitude `before` that steps to `after` at time `step`."""
-    amplitude = np.where(time < step, before, after)
-    return amplitude * np.cos(2 * np.pi * FREQUENCY * time + 0.7)
-
-
-def write_function_case(folder, time, output, enable=ENABLE, with_enable=True):
-    source = 0.02 * np.cos(2 * np.pi * FREQUENCY * time)
-    lines = ["time v(rfout) v(vs)"]
-    lines += [f"{t:.10e} {o:.10e} {s:.10e}" for t, o, s in zip(time, output, source)]
-    (folder / "function_wave.txt").write_text("\n".join(lines) + "\n")
-    setup = f"frequency 2.44g\nstart {START:g}\nstop {STOP:g}\nrsource 50\nrload 50\n"
-    if with_enable:
-        setup += f"enable {enable:g}\n"
-    (folder / "function_setup.txt").write_text(setup)
-
-
-@pytest.mark.parametrize("before", [0.0, 0.01, 0.1])
-@pytest.mark.parametrize("step", [17e-9, 17.13e-9, 21.9e-9])
-def test_wake_time_finds_step(unequal_time, before, step):
-    time = unequal_time(STOP)
-    wake = function_post.wake_time_ns(time, stepped_wave(time, step, before), FREQUENCY,
-                                      ENABLE, START, STOP)
-    print(f"step at {step * 1e9:.2f} ns from {before:g}: wake {wake:.3f} ns")
-
-    # within one RF period of the step
-    assert abs(wake - (step - ENABLE) * 1e9) <= PERIOD * 1e9
-
-
-def test_wake_time_from_files(tmp_path, unequal_time):
-    time = unequal_time(STOP)
-    write_function_case(tmp_path, time, stepped_wave(time, 12e-9))
-    figures = function_post.wake_figures(tmp_path)
-    assert figures["wake_time_ns"] == pytest.approx(7.0, abs=PERIOD * 1e9)
-
-
-def test_wake_time_swapped_enable(unequal_time):
-    time = unequal_time(STOP)
-    output = stepped_wave(time, 12e-9)
-    with pytest.raises(MeasurementError, match="EN must rise before the measurement window"):
-        function_post.wake_time_ns(time, output, FREQUENCY, START + 1e-9, START, STOP)
-    with pytest.raises(MeasurementError, match="EN must rise before the measurement window"):
-        function_post.wake_time_ns(time, output, FREQUENCY, ENABLE, STOP, START)
-
-
-def test_wake_time_absent_enable(tmp_path, unequal_time):
-    time = unequal_time(STOP)
-    write_function_case(tmp_path, time, stepped_wave(time, 12e-9), with_enable=False)
-    with pytest.raises(MeasurementError, match="missing enable"):
-        function_post.wake_figures(tmp_path)
-
-
-def test_wake_time_missing_file(tmp_path):
-    (tmp_path / "function_setup.txt").write_text(
-        f"frequency 2.44g\nstart {START:g}\nstop {STOP:g}\nenable {ENABLE:g}\n")
-    with pytest.raises(MeasurementError, match="function_wave.txt: no such file"):
-        function_post.wake_figures(tmp_path)
-
-
-def test_wake_time_already_settled(unequal_time):
-    time = unequal_time(STOP)
-    with pytest.raises(MeasurementError, match="before EN"):
-        function_post.wake_time_ns(time, stepped_wave(time, 2e-9), FREQUENCY, ENABLE, START, STOP)
-
-
-def test_wake_time_not_settled_at_end(unequal_time):
-    time = unequal_time(STOP)
-    output = stepped_wave(time, 12e-9) * np.where(time > 39e-9, 0.5, 1.0)
-    with pytest.raises(MeasurementError, match="off its level at the window's end"):
-        function_post.wake_time_ns(time, output, FREQUENCY, ENABLE, START, STOP)
 
 
 # pin_vc_limit_dbm
@@ -220,9 +143,44 @@ name = "function_gain"
 figure = "function.gain_db"
 
 [[spec]]
+name = "off_current"
+figure = "bias.off_current_ua"
+
+[[spec]]
+name = "off_iref"
+figure = "bias.off_iref_ua"
+
+[[spec]]
+name = "off_vcc"
+figure = "bias.off_vcc_ua"
+
+[[spec]]
+name = "en_to_rdy"
+figure = "wake.en_to_rdy_ns"
+
+[[spec]]
 name = "wake_time"
-figure = "function.wake_time_ns"
-at = {en_start = "300n", start = "700n", stop = "800n"}
+figure = "wake.wake_time_ns"
+
+[[spec]]
+name = "rdy_margin"
+figure = "wake.rdy_margin_ns"
+
+[[spec]]
+name = "wake_surge"
+figure = "wake.wake_surge"
+
+[[spec]]
+name = "off_time"
+figure = "wake.off_time_ns"
+
+[[spec]]
+name = "stopped_vcc"
+figure = "wake.stopped_vcc_ua"
+
+[[spec]]
+name = "stopped_iref"
+figure = "wake.stopped_iref_ua"
 
 [[spec]]
 name = "model_p1db"
@@ -230,17 +188,18 @@ figure = "model.p1db_error_db"
 """
 
 ROWS = {
-    "bias": [("ic", "mA", 2.19), ("supply_power", "mW", 2.87), ("supply_power_iref", "mW", 3.0)],
+    "bias": [("ic", "mA", 2.19), ("supply_power", "mW", 2.87), ("supply_power_iref", "mW", 3.0),
+             ("off_current", "uA", 0.32), ("off_iref", "uA", 0.0004), ("off_vcc", "uA", 0.3)],
     "sparam": [("s21", "dB", 13.5), ("s11", "dB", -12.0), ("stability_k", "", 1.1)],
     "noise": [("nf", "dB", 1.54)],
     "p1db": [("ip1db", "dBm", -10.0), ("vc_peak", "V", 1.92), ("pin_vc_limit", "dBm", -15.6)],
-    "function": [("function_gain", "dB", 13.52), ("wake_time", "ns", 152.0)],
+    "function": [("function_gain", "dB", 13.52)],
+    "wake": [("en_to_rdy", "ns", 307.9), ("wake_time", "ns", 152.0), ("rdy_margin", "ns", 35.5),
+             ("wake_surge", "", 1.02), ("off_time", "ns", 4.5), ("stopped_vcc", "uA", 0.0002),
+             ("stopped_iref", "uA", 0.0004)],
     "iip3": [("iip3", "dBm", 2.5)],
     "model": [("model_p1db", "dB", 0.1)],
 }
-
-
-WAKE_AT = "en_start=300n start=700n stop=800n"
 
 
 def write_values(folder, rows):
@@ -248,9 +207,6 @@ def write_values(folder, rows):
     for name, unit, value in rows:
         if name == "supply_power_iref":
             lines.append(f"{name},tt iref=190u,{value},{unit},configured")
-            continue
-        if name == "wake_time":
-            lines += [f"{name},{corner} {WAKE_AT},{value},{unit},configured" for corner in CORNERS]
             continue
         for corner in CORNERS:
             lines.append(f"{name},{corner},{value},{unit},configured")
@@ -275,6 +231,20 @@ def write_p1db_files(folder):
         f"settle {settle:g}\nlevels {' '.join(f'{level:g}' for level in levels)}\n")
 
 
+def write_wake_files(folder):
+    time = np.arange(0, 200e-9, 20e-12)
+    enable = np.where(time > 20e-9, 1.2, 0.0)
+    power_down = np.where((time > 40e-9) & (time < 180e-9), 0.0, 1.2)
+    precharge = np.where((time > 40e-9) & (time < 100e-9), 1.2, 0.0)
+    ready = np.where((time > 160e-9) & (time < 180e-9), 1.2, 0.0)
+    output = np.where(power_down < 0.6, 0.03, 0.0) * np.cos(2 * np.pi * FREQUENCY * time)
+    columns = ("time", "v(rfout)", "v(en)", "v(pd)", "v(pre)", "v(rdy)")
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.10e}" for value in row)
+              for row in np.column_stack([time, output, enable, power_down, precharge, ready])]
+    (folder / "wake_wave.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_run_tree(root):
     """A tiny run tree of every bench at two corners, as signoff sim lays it out."""
     for bench, rows in ROWS.items():
@@ -292,6 +262,8 @@ def write_run_tree(root):
                     " frequency nf\n" + "".join(f" {f:.6e} {1.5 + f / 1e11:.6f}\n" for f in frequency))
             if bench == "p1db":
                 write_p1db_files(folder)
+            if bench == "wake":
+                write_wake_files(folder)
             if bench == "model":
                 (folder / "model_levels.txt").write_text(
                     "# pin_dbm pout_transistor_dbm pout_model_dbm\n"
@@ -322,7 +294,7 @@ def test_make_plots_writes_files(run_tree):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
 
-    for name in ("sparameters", "nf_band", "pout_pin", "collector_peak"):
+    for name in ("sparameters", "nf_band", "pout_pin", "collector_peak", "wake"):
         path = doc / "plots" / f"{name}.png"
         assert path.is_file() and path.stat().st_size < 60_000
         assert b"doc/make_plots.py" in path.read_bytes()
@@ -363,26 +335,10 @@ def test_make_plots_fails_without_model_parameters(run_tree):
     assert not (doc / "plots").exists()
 
 
-def test_make_plots_conditioned_row(run_tree):
-    runs, doc, config = run_tree
-    # the wake-up row at plain corners is not the conditioned row the table names
-    config.write_text(CONFIG.replace('at = {en_start = "300n", start = "700n", stop = "800n"}\n', ""))
-    result = run_generator(runs, doc, config)
-    assert result.returncode != 0
-    assert "no single row wake_time" in result.stderr
-
-    # two conditions at one corner cannot give one figure
-    config.write_text(CONFIG)
-    values = runs / "function" / "spec" / "values.csv"
-    values.write_text(values.read_text() + "wake_time,tt en_start=100n,99.0,ns,configured\n")
-    result = run_generator(runs, doc, config)
-    assert result.returncode != 0
-    assert "row wake_time is at both" in result.stderr
-
-
 @pytest.mark.parametrize("missing", ["noise/spec/noise/tt/nf_band.txt",
                                      "sparam/spec/sparam/slow_hot/cahow_lna.s2p",
                                      "p1db/spec/p1db/tt/p1db_wave.txt",
+                                     "wake/spec/wake/tt/wake_wave.txt",
                                      "function/spec/values.csv"])
 def test_make_plots_fails_on_missing_file(run_tree, missing):
     runs, doc, config = run_tree
@@ -395,13 +351,14 @@ def test_make_plots_fails_on_missing_file(run_tree, missing):
 
 def test_make_plots_fails_on_missing_figure(run_tree):
     runs, doc, config = run_tree
-    values = runs / "function" / "spec" / "values.csv"
-    values.write_text("\n".join(values.read_text().splitlines()[:-1]) + "\n")
+    values = runs / "wake" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("wake_time,slow_hot")) + "\n")
     result = run_generator(runs, doc, config)
     assert result.returncode != 0
-    assert "no value of function.wake_time_ns" in result.stderr and "slow_hot" in result.stderr
+    assert "no value of wake.wake_time_ns" in result.stderr and "slow_hot" in result.stderr
 
     config.write_text(CONFIG.replace('figure = "iip3.iip3_dbm"', 'figure = "iip3.iip3_low_dbm"'))
-    result = run_generator(runs, doc, config, "--without-figure", "function.wake_time_ns")
+    result = run_generator(runs, doc, config, "--without-figure", "wake.off_time_ns")
     assert result.returncode != 0
     assert "no row of the configuration judges iip3.iip3_dbm" in result.stderr

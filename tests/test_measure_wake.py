@@ -68,10 +68,11 @@ def synthetic_run(time, ready=True, clock_stop=CLOCK_STOP, settles=True):
     clock = np.where((phase < 0.5) & (time < clock_stop), VDD, 0.0)
     enable = np.minimum(edge(time, EN_RISE, True), edge(time, EN_FALL, False))
     power_down = np.maximum(edge(time, PD_FALL, False), edge(time, EN_FALL + 2e-9, True))
+    precharge = np.minimum(edge(time, PD_FALL, True), edge(time, PD_FALL + 62.5e-9, False))
     rdy = np.minimum(edge(time, RDY_RISE, True), edge(time, EN_FALL + 2e-9, False))
     if not ready:
         rdy = np.zeros_like(time)
-    return [time, output, supply, feed, collector, clock, enable, power_down, rdy]
+    return [time, output, supply, feed, collector, clock, enable, power_down, precharge, rdy]
 
 
 def write_case(folder, columns):
