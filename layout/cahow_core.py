@@ -77,7 +77,22 @@ CAPS = {key: group(cell, prefix, "cap_cmim") for key, cell, prefix in [
     ("Cff", "cahow_bias", "XCff")]}
 RE2 = group("cahow_bias", "XRE2", "rppd")
 RF = group("cahow_tank", "XRf", "rppd")
-MPD = group("cahow_bias", "XMpd", "sg13_lv_pmos")
+
+
+def one(cell, name, model):
+    """The single instance NAME of cell, of model."""
+    found = [item for item in group(cell, name, model) if item[0].upper() == name.upper()]
+    if len(found) != 1:
+        raise CannotDraw(f"{cell} has no {model} named {name}")
+    return found[0]
+
+
+MSW = one("cahow_bias", "XMsw", "sg13_lv_pmos")
+MB = one("cahow_bias", "XMb", "sg13_lv_nmos")
+MB2 = one("cahow_bias", "XMb2", "sg13_lv_nmos")
+MPI = one("cahow_bias", "XMpi", "sg13_lv_pmos")
+MNI = one("cahow_bias", "XMni", "sg13_lv_nmos")
+MPRE = one("cahow_bias", "XMpre", "sg13_lv_pmos")
 
 # start the layout
 layout = pya.Layout()
@@ -153,6 +168,66 @@ def tie(x1, y1, x2, y2):
     box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     box("Metal1", x1, y1, x2, y2)
     cuts("Cont", area.enlarged(-0.12, -0.12), 0.16, 0.2)
+
+
+def well_tie(x1, y1, x2, y2):
+    """An n-well tie: N+ Activ with contacts under Metal1, in a well that the caller draws."""
+    area = box("Activ", x1, y1, x2, y2)
+    box("Metal1", x1, y1, x2, y2)
+    cuts("Cont", area.enlarged(-0.12, -0.12), 0.16, 0.2)
+    return area
+
+
+def mosfet(instance, kind, odd_x, top, gate_below=False):
+    """A MOSFET of the cell file, its last odd Metal1 strip centred on odd_x and its Activ's top at top. The gates
+    are joined on a poly pad beyond one side, the even strips by a Metal1 bar beyond the other and the odd strips
+    by a Metal2 bar across the middle: (gate pad, even bar, odd bar, active area)."""
+    _, _, values = instance
+    cell = pcell(kind, w=values["w"], l=values["l"], ng=int(values.get("ng", "1")))
+    local = shapes(cell, (8, 0))
+    active = pya.DBox()
+    for part in shapes(cell, (1, 0)):
+        active += part
+    x, y = snap(odd_x - local[1::2][-1].center().x), snap(top - active.top)
+    place(cell, x, y)
+    active = active.moved(x, y)
+    strips = [strip.moved(x, y) for strip in local]
+    fingers = [finger for finger in shapes(cell, (5, 0), x, y) if finger.height() > active.height()]
+
+    # join the gates on a pad with one contact
+    middle = (fingers[0].left + fingers[-1].right) / 2
+    half = max((fingers[-1].right - fingers[0].left) / 2, 0.2)
+    y1, y2 = (active.bottom - 0.7, active.bottom - 0.1) if gate_below else (active.top + 0.1, active.top + 0.7)
+    box("GatPoly", middle - half, y1, middle + half, y2)
+    level = (y1 + y2) / 2
+    box("Cont", middle - 0.08, level - 0.08, middle + 0.08, level + 0.08)
+    gate = box("Metal1", middle - 0.2, level - 0.2, middle + 0.2, level + 0.2)
+
+    # join the even strips beyond the other side
+    side, edge = (1, active.top) if gate_below else (-1, active.bottom)
+    even = strips[0::2]
+    for strip in even:
+        box("Metal1", strip.left, edge, strip.right, edge + side * 0.45)
+    even_bar = box("Metal1", min(even[0].left, even[0].center().x - 0.3), edge + side * 0.45,
+                   max(even[-1].right, even[-1].center().x + 0.3), edge + side * 0.85)
+
+    # join the odd strips on Metal2
+    odd = strips[1::2]
+    level = active.center().y
+    for strip in odd:
+        centre = strip.center().x
+        stack(centre - 0.18, level - 0.145, centre + 0.18, level + 0.145, "Metal1", "Metal2")
+    odd_bar = box("Metal2", odd[0].center().x - 0.18, level - 0.145,
+                  max(odd[-1].center().x + 0.18, odd[0].center().x + 0.455), level + 0.145)
+    return gate, even_bar, odd_bar, active
+
+
+def tap(gate, dx, dy, high):
+    """Lead a gate pad's Metal1 by (dx, dy) to a via stack up to high."""
+    x, y = gate.center().x + dx, gate.center().y + dy
+    box("Metal1", min(gate.left, x - 0.2), min(gate.bottom, y - 0.2), max(gate.right, x + 0.2), max(gate.top, y + 0.2))
+    stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "Metal1", high)
+    return pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def cap_bank(units, x, y, columns=None):
@@ -331,13 +406,13 @@ box("Metal3", E2_X, re2_high.bottom, E2_X + 0.6, 0.3)
 box("Metal3", E2_X, re2_high.bottom, re2_high.left + 0.8, re2_high.top)
 stack(re2_high.left, re2_high.bottom - 0.1, re2_high.left + 0.8, re2_high.top + 0.1, "Metal1", "Metal3")
 
-# run IREF on Metal4 to RB and RB2
+# run IREF on Metal4, and F from the tops of RB and RB2 down to Metal3 under it
 IREF_Y = (ground_tie_y - 5.0, ground_tie_y - 4.4)
 box("Metal4", IREF_X, IREF_Y[0], IREF_X + 0.6, 2.6)
 riser = (lower.left + lower.right) / 2 + rhigh_pitch / 2 - 0.3
 box("Metal1", riser, lower.bottom - 1.0, riser + 0.6, lower.top)
-stack(riser, lower.bottom - 1.0, riser + 0.6, lower.bottom - 0.4, "Metal1", "Metal4")
-box("Metal4", riser, IREF_Y[0], riser + 0.6, lower.bottom - 0.4)
+stack(riser, lower.bottom - 1.0, riser + 0.6, lower.bottom - 0.4, "Metal1", "Metal3")
+box("Metal3", riser, IREF_Y[0], riser + 0.6, lower.bottom - 0.4)
 
 # place Cff across RB2
 cff, cff_top, cff_bottom = cap_bank(CAPS["Cff"], dummy_ties[1] + 4.0, B2_Y[0] - 3.0 - micron(CAPS["Cff"][0][2]["l"]))
@@ -360,45 +435,6 @@ box("TopMetal1", cdec_x - 1.0, cdec_top.top - 0.1, cdec_x + 1.0, iref_top)
 strap = dummy_ties[0] + 2.0
 stack(strap, ground_tie_y - 0.7, strap + 1.3, ground_tie_y, "Metal1", "Metal5")
 box("Metal5", strap, cdec_bottom.top - 0.1, strap + 1.3, ground_tie_y)
-
-# place the enable switch Mpd
-# The PCell leaves its fingers apart. The drains (GND) are joined by a Metal1 bar below, the
-# sources (IREF) by a Metal2 bar across the middle and the gates by a poly bar along the top.
-(_, _, mpd_values), = MPD
-mpd = pcell("pmos", w=mpd_values["w"], l=mpd_values["l"], ng=int(mpd_values["ng"]))
-mpd_x, mpd_y = cff.right + 8.0, IREF_Y[1] + 3.0
-place(mpd, mpd_x, mpd_y)
-strips = [strip.moved(mpd_x, mpd_y) for strip in shapes(mpd, (8, 0))]
-active = pya.DBox()
-for part in shapes(mpd, (1, 0), mpd_x, mpd_y):
-    active += part
-fingers = [finger for finger in shapes(mpd, (5, 0), mpd_x, mpd_y) if finger.height() > active.height()]
-drains, sources = strips[0::2], strips[1::2]
-for strip in drains:
-    box("Metal1", strip.left, active.bottom - 0.55, strip.right, strip.top)
-box("Metal1", drains[0].left, active.bottom - 0.85, drains[-1].right, active.bottom - 0.55)
-source_y = active.center().y
-for strip in sources:
-    box("Metal1", strip.center().x - 0.145, source_y - 0.25, strip.center().x + 0.145, source_y + 0.25)
-    cuts("Via1", pya.DBox(strip.center().x - 0.095, source_y - 0.095, strip.center().x + 0.095, source_y + 0.095),
-         0.19, 0.29)
-box("Metal2", sources[0].left - 0.1, source_y - 0.25, active.right + 2.6, source_y + 0.25)
-gate = box("GatPoly", fingers[0].left, active.top + 0.1, fingers[-1].right, active.top + 0.62)
-box("Metal1", gate.left, gate.top - 0.37, gate.right, gate.top - 0.11)
-cuts("Cont", pya.DBox(gate.left + 0.07, gate.top - 0.33, gate.right - 0.07, gate.top - 0.15), 0.16, 0.2)
-
-# tie Mpd's well to IREF
-well_tie = box("Activ", active.right + 1.0, active.bottom + 1.0, active.right + 2.0, active.top - 1.0)
-box("NWell", active.right - 0.2, active.bottom - 0.31, well_tie.right + 0.4, active.top + 0.31)
-box("Metal1", well_tie.left, well_tie.bottom, well_tie.right, well_tie.top)
-cuts("Cont", well_tie.enlarged(-0.12, -0.12), 0.16, 0.2)
-stack(well_tie.left, source_y - 0.25, well_tie.right, source_y + 0.25, "Metal1", "Metal2")
-
-# join Mpd's source to the IREF line
-source_tap = snap(sources[len(sources) // 2].center().x)
-box("Metal2", source_tap - 0.3, IREF_Y[0], source_tap + 0.3, source_y)
-stack(source_tap - 0.3, IREF_Y[0], source_tap + 0.3, IREF_Y[1], "Metal2", "Metal4")
-box("Metal4", cff.right, IREF_Y[0], source_tap + 0.3, IREF_Y[1])
 
 # place Csh on the base bus
 E_PATH = (-6.5, -2.5)
@@ -479,6 +515,98 @@ box("Metal1", vt_x, rf_low.bottom - 2.6, vt_x + 2.0, rf_low.top)
 stack(vt_x, rf_low.bottom - 2.6, vt_x + 2.0, rf_low.bottom - 0.6, "Metal1", "TopMetal1")
 box("TopMetal1", vt_x, rf_low.bottom - 2.6, vt_x + 2.0, cvt_y + vt_row * (cvt_l + 3.0) + cvt_l / 2)
 
+# place the base clamps Mb and Mb2
+# Mb2 stands at the end of B2's line beside Cff. Mb's drain meets a base stack of the array from below, so B
+# gains only a short stub and nothing along the RF path. Mb sits 15 um or more right of Cff to leave the PD
+# pin room beside the IREF pin.
+clamp_x = next((x for x in stage if x > cff.right + 15.0), None)
+bypass_x = next((x for x in stage if clamp_x is not None and x > clamp_x), None)
+if bypass_x is None:
+    raise CannotDraw("no Q1 column right of Cff for the clamps and the bypass")
+mb_gate, mb_source, mb_drain, mb_active = mosfet(MB, "nmos", clamp_x, B2_Y[1])
+mb2_gate, mb2_source, mb2_drain, mb2_active = mosfet(MB2, "nmos", cff_bottom.right + 2.0, B2_Y[1])
+box("Metal2", mb_drain.left, mb_drain.bottom, mb_drain.left + 0.6, -6.5)
+box("Metal2", cff_x, B2_Y[0], mb2_drain.right, B2_Y[1])
+
+# lead the clamps' sources down to the ground tie
+row_bottom = min(mb_active.bottom, mb2_active.bottom)
+ground_row = (row_bottom - 1.15, row_bottom - 0.45)
+for bar in (mb_source, mb2_source):
+    box("Metal1", bar.left, ground_row[0], bar.right, bar.bottom)
+
+# place the feed switch Msw and the bypass Mpre in one n-well at IREF
+well_top = ground_row[0] - 0.4
+msw_gate, msw_drain, msw_source, msw_active = mosfet(MSW, "pmos", bypass_x - 3.0, well_top - 0.9)
+mpre_gate, mpre_source, mpre_drain, mpre_active = mosfet(MPRE, "pmos", bypass_x, well_top - 0.7, gate_below=True)
+iref_tie = well_tie(msw_active.right + 0.6, msw_active.bottom, msw_active.right + 1.2, well_top - 0.3)
+box("NWell", msw_active.left - 0.31, min(msw_active.bottom - 0.31, iref_tie.bottom - 0.24),
+    mpre_active.right + 0.31, well_top)
+if mpre_active.left - 0.18 < iref_tie.right + 0.2:
+    raise CannotDraw("Msw and Mpre leave no room for their well tie")
+
+# join the switch and bypass sources and the well to the IREF line
+box("Metal2", msw_source.left, msw_source.bottom, iref_tie.right, msw_source.top)
+stack(iref_tie.left, msw_source.bottom, iref_tie.right, msw_source.top, "Metal1", "Metal2")
+box("Metal1", iref_tie.left, iref_tie.top, iref_tie.right, mpre_source.top)
+box("Metal1", iref_tie.left, mpre_source.bottom, mpre_source.right, mpre_source.top)
+box("Metal1", iref_tie.left, IREF_Y[0], iref_tie.right, iref_tie.bottom)
+stack(iref_tie.left, IREF_Y[0], iref_tie.right, IREF_Y[1], "Metal1", "Metal4")
+box("Metal4", cff.right, IREF_Y[0], iref_tie.right, IREF_Y[1])
+
+# lead F from under the IREF line to the switch's drain
+box("Metal3", riser, IREF_Y[0], msw_drain.right, IREF_Y[1])
+box("Metal3", msw_drain.left, IREF_Y[0], msw_drain.right, msw_drain.top)
+stack(msw_drain.left, msw_drain.bottom, msw_drain.right, msw_drain.top, "Metal1", "Metal3")
+
+# lead the bypass's drain up to B at the next base stack
+box("Metal2", mpre_drain.left, mpre_drain.bottom, mpre_drain.left + 0.6, -6.5)
+
+# join the gates on PD
+pd_taps = [tap(mb2_gate, 0.0, 0.3, "Metal3"), tap(mb_gate, -0.7, 0.0, "Metal3"), tap(msw_gate, -0.7, 0.0, "Metal3")]
+box("Metal3", pd_taps[0].left, min(via.bottom for via in pd_taps[:2]), pd_taps[-1].right,
+    max(via.top for via in pd_taps[:2]))
+box("Metal3", pd_taps[-1].left, pd_taps[-1].bottom, pd_taps[-1].right, pd_taps[0].bottom)
+pd_x = snap(pd_taps[1].left - 2.2)
+pd_bottom = ground_row[0] - 2.5
+box("Metal3", pd_x - 0.3, pd_bottom, pd_x + 0.3, pd_taps[1].bottom)
+stack(pd_x - 1.0, pd_bottom, pd_x + 1.0, pd_bottom + 2.0, "Metal3", "TopMetal2")
+
+# place the precharge inverter by the VCC drop
+# Mpi hangs 1.2 um under Mni, so that their gate pads merge into one.
+vcc_x = snap(max(right_end, rf_high.right) + 3.0)
+inverter_x = vcc_x - 4.0
+mni_gate, mni_source, mni_drain, mni_active = mosfet(MNI, "nmos", inverter_x, ground_row[0] - 0.5, gate_below=True)
+mpi_gate, mpi_source, mpi_drain, mpi_active = mosfet(MPI, "pmos", inverter_x, mni_active.bottom - 1.2)
+
+# run the ground tie under the clamps and Mni
+ground_tie = pya.DBox(mb2_active.left - 0.6, ground_row[0], mni_active.right + 0.6, ground_row[1])
+tie(ground_tie.left, ground_tie.bottom, ground_tie.right, ground_tie.top)
+
+# tie Mpi's well to VCC
+vcc_tie = well_tie(mpi_active.left - 0.2, mpi_source.bottom - 0.9, mpi_active.right + 0.8, mpi_source.bottom - 0.2)
+box("Metal1", mpi_source.left, vcc_tie.top, mpi_source.right, mpi_source.bottom)
+box("NWell", vcc_tie.left - 0.24, vcc_tie.bottom - 0.24, vcc_tie.right + 0.24, mpi_active.top + 0.31)
+
+# join the inverter's drains and lead PREB to the bypass's gate
+box("Metal2", mpi_drain.left, mpi_drain.bottom, mpi_drain.right, mni_drain.top)
+preb_tap = tap(mpre_gate, -0.7, 0.0, "Metal3")
+stack(mpi_drain.left, preb_tap.bottom, mpi_drain.right, preb_tap.top, "Metal2", "Metal3")
+box("Metal3", preb_tap.left, preb_tap.bottom, mpi_drain.right, preb_tap.top)
+
+# lead PRE down from the inverter's gates
+pre_tap = tap(mni_gate, -0.9, -0.2, "Metal2")
+pre_x = pre_tap.center().x
+pre_bottom = vcc_tie.bottom - 3.0
+box("Metal2", pre_tap.left, pre_bottom, pre_tap.right, pre_tap.top)
+stack(pre_x - 1.0, pre_bottom, pre_x + 1.0, pre_bottom + 2.0, "Metal2", "TopMetal2")
+
+# drop VCC on Metal3 from its strap to Mpi's well tie
+vcc_strap = (rf_high.top + 1.6, rf_high.top + 3.6)
+stack(vcc_tie.right - 0.7, vcc_tie.bottom, vcc_tie.right, vcc_tie.top, "Metal1", "Metal3")
+box("Metal3", vcc_tie.right - 0.7, vcc_tie.bottom, vcc_x + 0.5, vcc_tie.top)
+box("Metal3", vcc_x - 0.5, vcc_tie.bottom, vcc_x + 0.5, vcc_strap[1])
+stack(vcc_x - 1.0, vcc_strap[0], vcc_x + 1.0, vcc_strap[1], "Metal3", "TopMetal2")
+
 # draw the ground ring
 # A substrate tie with Metal1 to Metal5 above it runs round the core, so every route that leaves
 # the core crosses it on TopMetal1 or TopMetal2.
@@ -506,11 +634,11 @@ for x1, y1, x2, y2 in sides(corners=True):
 for y1, y2 in ((-4.6, -3.9), (4.4, 5.1)):
     box("Metal1", inner.left, y1, left_end, y2)
     box("Metal1", right_end, y1, inner.right, y2)
-box("Metal1", drains[0].left, active.bottom - 0.85, inner.right, active.bottom - 0.55)
 box("Metal5", cdec.center().x - 2.0, inner.bottom, cdec.center().x + 2.0, cdec_bottom.bottom + 0.1)
 for row in range(cvt_rows):
     middle_y = cvt_y + row * (cvt_l + 3.0) + cvt_l / 2
     box("Metal5", inner.left - 0.1, middle_y - 3.0, cvt_bottom.left + 0.1, middle_y + 3.0)
+box("Metal1", ground_tie.right, ground_tie.bottom, inner.right, ground_tie.top)
 
 
 def pin(name, side, centre, width=10.0):
@@ -562,18 +690,15 @@ pin("GND", "bottom", ground_x)
 stack(ground_x - 4.0, outer.bottom, ground_x + 4.0, inner.bottom, "Metal5", "TopMetal2")
 
 # bring IREF out below
-iref_x = (cdec_bottom.right + mpd_x) / 2
+iref_x = snap(cff.right + 3.0)
 stack(iref_x - 1.0, IREF_Y[0] - 0.7, iref_x + 1.0, IREF_Y[1] + 0.7, "Metal4", "TopMetal2")
-box("Metal4", cff.right, IREF_Y[0], iref_x + 1.0, IREF_Y[1])
 box("TopMetal2", iref_x - 2.0, outer.bottom + 1.0, iref_x + 2.0, IREF_Y[1] + 0.7)
 pin("IREF", "bottom", iref_x, 6.0)
 
-# bring EN out below
-en_x = well_tie.right + 3.0
-box("Metal1", gate.left, gate.top - 0.37, en_x + 1.0, gate.top - 0.11)
-stack(en_x - 1.0, gate.top - 1.8, en_x + 1.0, gate.top + 0.2, "Metal1", "TopMetal2")
-box("TopMetal2", en_x - 1.0, outer.bottom + 1.0, en_x + 1.0, gate.top + 0.2)
-pin("EN", "bottom", en_x, 6.0)
+# bring PD and PRE out below
+for name, x, low in (("PD", pd_x, pd_bottom), ("PRE", pre_x, pre_bottom)):
+    box("TopMetal2", x - 1.0, outer.bottom + 1.0, x + 1.0, low + 2.0)
+    pin(name, "bottom", x, 6.0)
 
 # write the GDS
 box("prBoundary", outer.left, outer.bottom, outer.right, outer.top)
