@@ -12,10 +12,10 @@ cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable
         │            │ Csh 293 fF       │ E                C2 1.37 pF       │   (50 ohm)
         │      RB 5.3k (rhigh)          │                       GND         │
         │            │                  │            VT ── Cvt 50 pF ── GND │
-        │  BIAS ─────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
-        │   │  Cdec 2.4 pF              │            VT ── Rf 10 ohm ── VCC ┼── VCC
-        │   └── Mpd sg13_lv_pmos (gate EN, source and well BIAS, drain GND) │
-        │  IREF ── BIAS                 │                                   │
+        │  F ────────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
+        │  └── Msw (gate PD) ── IREF    │            VT ── Rf 10 ohm ── VCC ┼── VCC
+        │  Cdec 2.4 pF on IREF          │ Mb, Mb2 (gate PD) clamp B and B2  │
+        │  Mpre IREF ── B (gate /PRE)   │ Mpi, Mni invert PRE               │
         └───────────────────────────────┼───────────────────────────────────┘
                                         E ──/\/\/\── GND   Le 2 nH (Q=10)
 ```
@@ -86,12 +86,13 @@ What is not met or not built yet stands in `signoff/pending`, which CI prints, a
 | RFOUT | out | RF output into 50 ohm, DC blocked by C1 |
 | VCC | supply | 1.08 to 1.32 V |
 | GND | supply | ground and substrate |
-| EN | in | 1 amplifies, 0 turns Q1 and Q2 off, CMOS levels to VCC |
+| PD | in | 1 turns Q1 and Q2 off and releases IREF and VCC, 0 amplifies, CMOS levels to VCC |
+| PRE | in | 1 puts a weak bypass across RB, so that B charges faster in the first cycles of a wake-up, 0 otherwise, CMOS levels to VCC |
 | IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%. V(IREF) stays at least 0.2 V below VCC at every corner, so a PMOS mirror can feed it |
 
 Q1 carries 11 times IREF, about 2.2 mA at 200 uA. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
 
-The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, EN and IREF. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
+The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE and IREF. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
 
 ## Using it
 
