@@ -14,7 +14,8 @@
 Vcc vsource 0 PWL(0 0 10n 0 110n {vdd})
 Xsupply vsource vcc 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Vpd pd 0 PWL(0 {vdd} 150n {vdd} 151n 0 1000n 0 1001n {vdd})
-Vpre pre 0 PWL(0 0 150n 0 151n {vdd} 212.5n {vdd} 213.5n 0)
+* PRE rises again late in the off state, where it must not open a path from IREF
+Vpre pre 0 PWL(0 0 150n 0 151n {vdd} 212.5n {vdd} 213.5n 0 1550n 0 1551n {vdd})
 
 * feed the LNA from the chip's mirror at the pin, with ammeters at VCC and IREF
 Vsupply vcc vcc_pin 0
@@ -53,8 +54,8 @@ XRE2copy re2copy 0 0 rppd w=24u l=0.5u
 .control
 set num_threads=1
 
-* run power-up, step and power-down, at most 1 ns a step
-tran 0.5n 1500n 0 1n
+* run power-up, step, power-down and PRE while off, at most 1 ns a step
+tran 0.5n 1700n 0 1n
 
 * measure settled with PD low
 meas tran vcc_on avg v(vcc) from=450n to=500n
@@ -76,6 +77,9 @@ meas tran ioff_q avg iq1q2 from=1400n to=1500n
 meas tran iref_off avg i(vfeed) from=1400n to=1500n
 meas tran icc_off avg i(vsupply) from=1400n to=1500n
 
+* measure IREF with PD and PRE high
+meas tran iref_off_pre avg i(vfeed) from=1600n to=1700n
+
 * print figures
 let supply_power_mw = vcc_on*(icc_on + iin_on)*1e3
 let ic_ma = ic_on*1e3
@@ -88,6 +92,7 @@ let ic_feed_error_pct = 100*abs(ic_on - ic_ideal)/ic_ideal
 let off_current_ua = ioff_q*1e6
 let off_iref_ua = iref_off*1e6
 let off_vcc_ua = icc_off*1e6
+let off_iref_pre_ua = iref_off_pre*1e6
 echo "supply_power_mw = $&supply_power_mw"
 echo "ic_ma = $&ic_ma"
 echo "mirror_ratio = $&mirror_ratio"
@@ -98,4 +103,5 @@ echo "ic_feed_error_pct = $&ic_feed_error_pct"
 echo "off_current_ua = $&off_current_ua"
 echo "off_iref_ua = $&off_iref_ua"
 echo "off_vcc_ua = $&off_vcc_ua"
+echo "off_iref_pre_ua = $&off_iref_pre_ua"
 .endc

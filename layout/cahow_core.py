@@ -544,11 +544,9 @@ box("NWell", msw_active.left - 0.31, min(msw_active.bottom - 0.31, iref_tie.bott
 if mpre_active.left - 0.18 < iref_tie.right + 0.2:
     raise CannotDraw("Msw and Mpre leave no room for their well tie")
 
-# join the switch and bypass sources and the well to the IREF line
+# join the switch's source and the well to the IREF line
 box("Metal2", msw_source.left, msw_source.bottom, iref_tie.right, msw_source.top)
 stack(iref_tie.left, msw_source.bottom, iref_tie.right, msw_source.top, "Metal1", "Metal2")
-box("Metal1", iref_tie.left, iref_tie.top, iref_tie.right, mpre_source.top)
-box("Metal1", iref_tie.left, mpre_source.bottom, mpre_source.right, mpre_source.top)
 box("Metal1", iref_tie.left, IREF_Y[0], iref_tie.right, iref_tie.bottom)
 stack(iref_tie.left, IREF_Y[0], iref_tie.right, IREF_Y[1], "Metal1", "Metal4")
 box("Metal4", cff.right, IREF_Y[0], iref_tie.right, IREF_Y[1])
@@ -557,6 +555,14 @@ box("Metal4", cff.right, IREF_Y[0], iref_tie.right, IREF_Y[1])
 box("Metal3", riser, IREF_Y[0], msw_drain.right, IREF_Y[1])
 box("Metal3", msw_drain.left, IREF_Y[0], msw_drain.right, msw_drain.top)
 stack(msw_drain.left, msw_drain.bottom, msw_drain.right, msw_drain.top, "Metal1", "Metal3")
+
+# lead F over the switch on Metal4 to the bypass's source
+f_tap = pya.DBox(snap(iref_tie.right + 0.2), mpre_source.bottom, snap(iref_tie.right + 0.8), mpre_source.top)
+box("Metal1", f_tap.left, mpre_source.bottom, mpre_source.right, mpre_source.top)
+stack(f_tap.left, f_tap.bottom, f_tap.right, f_tap.top, "Metal1", "Metal4")
+box("Metal4", msw_drain.left, f_tap.bottom, f_tap.right, f_tap.top)
+box("Metal4", msw_drain.left, msw_drain.bottom, msw_drain.right, f_tap.top)
+stack(msw_drain.left, msw_drain.bottom, msw_drain.right, msw_drain.top, "Metal3", "Metal4")
 
 # lead the bypass's drain up to B at the next base stack
 box("Metal2", mpre_drain.left, mpre_drain.bottom, mpre_drain.left + 0.6, -6.5)
