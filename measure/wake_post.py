@@ -170,6 +170,10 @@ def figures(folder):
                            whole_periods(frequency, ref_start, ref_stop), "Q1 current")
     off = off_time(time, collector, frequency, en_fall, on_current, setup["stopped_start"])
 
+    # Q1's current when rdy rises, over one period
+    half_period = 0.5 / frequency
+    at_rdy = mean_over(time, collector, rdy_rise - half_period, rdy_rise + half_period, "Q1 current")
+
     # stopped state, PD high and no clock
     stopped = (time >= setup["stopped_start"]) & (time <= setup["stop"])
     if not np.any(stopped):
@@ -186,6 +190,7 @@ def figures(folder):
         "en_to_rdy_ns": (rdy_rise - en_rise) * 1e9,
         "wake_time_ns": (settled - pd_fall) * 1e9,
         "rdy_margin_ns": (rdy_rise - settled) * 1e9,
+        "rdy_current_pct": 100 * at_rdy / on_current,
         "wake_surge": surge,
         "off_time_ns": off * 1e9,
         "stopped_vcc_ua": vcc * 1e6,

@@ -143,6 +143,9 @@ def test_figures_from_files(tmp_path, unequal_time):
     assert figures["rdy_margin_ns"] == pytest.approx((RDY_RISE - settle) * 1e9,
                                                      abs=4 * PERIOD * 1e9)
 
+    at_rdy = 100 * (1 - np.exp(-(RDY_RISE - PD_FALL) / 3e-9))
+    assert figures["rdy_current_pct"] == pytest.approx(at_rdy, abs=0.5)
+
     settled_supply = SUPPLY_ON + STOPPED_VCC
     peak = max(SUPPLY_ON * (1 - np.exp(-t / 3e-9)) + SURGE_PEAK * np.exp(-0.5 * ((t - 4e-9) / SURGE_WIDTH) ** 2)
                for t in np.linspace(0, 20e-9, 2001)) + STOPPED_VCC
@@ -163,7 +166,8 @@ def test_post_prints_figures(tmp_path, unequal_time):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     names = [line.partition(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["en_to_rdy_ns", "wake_time_ns", "rdy_margin_ns", "wake_surge", "off_time_ns",
+    assert names == ["en_to_rdy_ns", "wake_time_ns", "rdy_margin_ns", "rdy_current_pct", "wake_surge",
+                     "off_time_ns",
                      "stopped_vcc_ua", "stopped_iref_ua"]
 
 
