@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # run every bench at the typical corner, then the source-point selection
-sim: deps layout
+sim: deps layout rtl
 	@for bench in $(TT_BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt --samples 0 || exit 1; \
@@ -78,10 +78,10 @@ crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml bias sparam noise --corner fast_hot_low,slow_cold_high,rc_slow_hbt_fast,rc_fast_hbt_slow --samples 0 -j 2 --out build/crossings
 
 # the datasheet's benches at every corner, then its plots and tables, outside CI
-DATASHEET_BENCHES := sparam noise bias p1db function iip3 model
+DATASHEET_BENCHES := sparam noise bias p1db function iip3 wake model
 # ngspice runs at once, one thread each
 DATASHEET_JOBS ?= 6
-datasheet: deps layout
+datasheet: deps layout rtl
 	@for bench in $(DATASHEET_BENCHES); do \
 	  echo "== $$bench"; \
 	  $(SIGNOFF) sim signoff/cahow.toml $$bench --corner tt,slow_hot,fast_cold,slow_cold --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet/$$bench || exit 1; \
