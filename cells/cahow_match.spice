@@ -6,6 +6,6 @@
 * with B's wiring in the stage and IN's wiring in the network. Of the points that keep
 * S11 at RFIN at or under -10 dB at tt, slow_hot and fast_cold and S21 at or above
 * 12.5 dB at slow_hot, it gives the whole LNA the lowest noise figure.
-XCblk IN B cap_cmim w=62.68u l=62.68u  $ design run's choice, 5.90 pF, with 7 fF of wiring across it a tenth of Lg's reactance, blocks DC at RFIN
-XCsh B GND cap_cmim w=13.91u l=13.91u  $ design run's choice, 293 fF, steps the 63 ohm series branch up to 166 ohm at B
+XCblk IN B cap_cmim w=62.58u l=62.58u  $ design run's choice, 5.89 pF, with 7 fF of wiring across it a tenth of Lg's reactance, blocks DC at RFIN
+XCsh B GND cap_cmim w=13.83u l=13.83u  $ design run's choice, 289 fF, steps the 63 ohm series branch up to 166 ohm at B
 .ends cahow_match
