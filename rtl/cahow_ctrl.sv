@@ -6,7 +6,9 @@
 // defaults), which is 3 + PRE_CYCLES + WAKE_CYCLES to 4 + PRE_CYCLES + WAKE_CYCLES cycles after
 // en, depending on en's phase. The edges are two in the synchroniser, ARM, pd low, then the counts.
 module cahow_ctrl #(
-  // both set from the wake bench's slowest corner, plus one cycle of margin
+  // Set from the wake bench's slowest corner, slow_cold on the extracted core, where the tone
+  // settles 135.7 ns after pd falls. Six cycles (187.5 ns) leave 51.8 ns, five would leave
+  // 20.6 ns, under one cycle of margin.
   parameter int PRE_CYCLES = 2,
   parameter int WAKE_CYCLES = 4
 ) (
