@@ -321,3 +321,91 @@ belong to the bias code, which the next step builds, and stand in
        units switched 1, 2 and 4 and ballast near l = 22u. Not built yet.
      - Next step, the bias code: ``trim_step`` at every corner and with 20
        mismatch samples. Pending under ``bias-code``.
+
+Fourth round: the power-down as built
+-------------------------------------
+
+A reviewer who had no part in the power-down read its cell, the control
+logic and its testbench, the wake bench and its post step, and the rows, and
+ran the wake bench at the four corners, the noise and sparam benches against
+the commit before the change, and scratch decks of the cases below. The
+figures are from the schematic with estimated wire loads, in runs that were
+not kept. The layout, the extracted core and the function, p1db, iip3 and
+model benches were not part of this reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The logic's supply is off while VCC and IREF are up. A buffer without
+       supply holds PD at 0.13 V, which runs the amplifier at 2.87 mW (tt).
+     - high
+     - None in the circuit, because PD is high for off as the pin is
+       defined. The datasheet requires cahow_ctrl to be supplied from the
+       same rail as VCC, so that PD is driven whenever the amplifier has a
+       supply.
+     - No test. The case lies outside the conditions of use that the
+       datasheet states.
+   * - W2
+     - PRE high while PD is high. The bypass ran from IREF to the clamped
+       base and the IREF pin drew 33 to 102 uA over the corners.
+     - medium
+     - The bypass's source is F, behind the feed switch, so PD high cuts it
+       too. In the review's run this cost 4 ns of wake at slow_cold.
+     - Row ``off_iref_pre`` on the bias bench, every corner, with PD and PRE
+       both high.
+   * - W3
+     - At slow_cold rdy rises while Q1's current is 94% of its settled value.
+       The tone is within 0.5 dB long before, because the degenerated gain
+       barely follows the current. The current is within 2% 31 ns after rdy.
+     - medium
+     - WAKE_CYCLES stays 4. The rows that rdy stands for are met at 94% of
+       the current, and the count keeps two of the 12 cycles from en to rdy
+       free for the bias code. The current at rdy is reported.
+     - Row ``rdy_current`` (reported) on the wake bench, every corner.
+   * - W4
+     - clk stops during the precharge with en high. pre stays high, rdy
+       stays low and Q1 carries up to 21% more current (slow_cold).
+     - low
+     - The datasheet asks for clk to run until rdy rises, or for en to
+       fall when the clock stops.
+     - No test. The testbench stops clk during the count and after rdy.
+   * - W5
+     - PD's high level below VCC. At VCC - 0.3 V the feed switch leaks 0.59
+       to 15 uA from IREF.
+     - low
+     - The datasheet requires PD to come from the VCC rail.
+     - No test. The wake bench drives PD at VCC's level.
+   * - W6
+     - PRE left open. The precharge inverter draws up to 25 uA from VCC with
+       PRE at half of VCC.
+     - low
+     - The datasheet requires PRE to be driven, as cahow_ctrl does.
+     - No test.
+   * - W7
+     - The datasheet and README still described EN and Mpd and an enable
+       table that the plot script no longer writes.
+     - medium
+     - Both were rewritten from the wake and bias benches.
+     - ``make datasheet``, and the generator's own tests.
+   * - W8
+     - The planted fault ``feed_switch_gate_grounded`` was named in the
+       configuration while its patch was missing.
+     - medium
+     - The patch was added, with the switch's gate on GND in the cell and in
+       the drawn core.
+     - ``signoff run signoff/cahow.toml``, whose fault check fails it at
+       ``off_iref``.
+   * - W9
+     - The bias bench reads Q2's emitter by its name in the extracted core,
+       so a run with ``--schematic`` stops on a missing vector.
+     - low
+     - None. The bias rows are judged on the extracted core, and a schematic
+       run needs the name ``xdut.xcore.xbias.e2`` in a copy of the deck.
+     - No test.

@@ -234,3 +234,14 @@ Strong precharge bypass
    shortens the charging of Cblk and Csh. A 0.5 um bypass still peaked at
    1.45 to 1.53 times at fast_cold, and 0.3 um peaked at 1.06 at most over
    the four corners in the same scratch runs.
+
+Precharge bypass open while powered down
+   With PD and PRE both high, the IREF pin drew 33 to 102 uA over the four
+   corners (the design review's scratch decks on the schematic, not kept).
+   Cause: the bypass ran from IREF to B, beside the feed switch instead of
+   behind it, and the base clamp took its current to ground. The control
+   logic never drives PRE high with PD high, but the pins accept it. Fix: the
+   bypass's source is F, so PD high cuts it with the feed switch. Row
+   ``off_iref_pre`` holds the IREF pin at 1 uA at most with both high (bias
+   bench, every corner). In the datasheet run the IREF pin read 0.0005 uA at
+   most with both high.
