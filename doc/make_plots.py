@@ -46,6 +46,12 @@ class Figure:
     figure: str
     label: str
     decimals: int
+    # A unit to show the figure in, from the unit it is printed in
+    shown_in: str = ""
+
+
+# Factors from a printed unit to a shown unit
+UNIT_FACTORS = {("uA", "nA"): 1e3}
 
 
 TABLES = {
@@ -74,11 +80,12 @@ TABLES = {
         Figure("wake.off_time_ns", "en falling to Q1 below 1% of its current", 1),
     ],
     "Off state per corner": [
-        Figure("bias.off_current_ua", "Q1 and Q2 with PD high, IREF at 210 uA", 4),
-        Figure("bias.off_iref_ua", "IREF pin with PD high, mirror asked for 210 uA", 4),
-        Figure("bias.off_vcc_ua", "VCC pin with PD high", 4),
-        Figure("wake.stopped_iref_ua", "IREF pin after en falls and clk stops", 4),
-        Figure("wake.stopped_vcc_ua", "VCC pin after en falls and clk stops", 4),
+        Figure("bias.off_current_ua", "Q1 and Q2 with PD high, IREF at 210 uA", 3, "nA"),
+        Figure("bias.off_iref_ua", "IREF pin with PD high, mirror asked for 210 uA", 3, "nA"),
+        Figure("bias.off_iref_pre_ua", "IREF pin with PD and PRE high", 3, "nA"),
+        Figure("bias.off_vcc_ua", "VCC pin with PD high", 3, "nA"),
+        Figure("wake.stopped_iref_ua", "IREF pin after en falls and clk stops", 3, "nA"),
+        Figure("wake.stopped_vcc_ua", "VCC pin after en falls and clk stops", 3, "nA"),
     ],
     "Model error per corner": [
         Figure("model.p1db_error_db",
@@ -480,7 +487,20 @@ def plot_wake(corner, wake, path, provenance):
 # tables
 
 def format_value(value, decimals):
+    # print a value that rounds to zero without a minus sign
+    if round(value, decimals) == 0:
+        value = 0.0
     return f"{value:.{decimals}f}"
+
+
+def shown(figure, found, unit):
+    """The figure's values and unit as the table shows them."""
+    if not figure.shown_in or figure.shown_in == unit:
+        return found, unit
+    if (unit, figure.shown_in) not in UNIT_FACTORS:
+        raise DatasheetError(f"{figure.figure}: no factor from {unit or 'no unit'} to {figure.shown_in}")
+    factor = UNIT_FACTORS[(unit, figure.shown_in)]
+    return {corner: value * factor for corner, value in found.items()}, figure.shown_in
 
 
 def write_tables(path, config, values, corners, provenance, left_out, parameters):
@@ -507,7 +527,7 @@ def write_tables(path, config, values, corners, provenance, left_out, parameters
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit"]
         lines += [f"     - {corner}" for corner in corners]
         for figure in chosen:
-            found, unit = collect_figure(config, values, corners, figure)
+            found, unit = shown(figure, *collect_figure(config, values, corners, figure))
             lines += [f"   * - {figure.label}", f"     - {unit}".rstrip()]
             lines += [f"     - {format_value(found[corner], figure.decimals)}" for corner in corners]
         lines.append("")
