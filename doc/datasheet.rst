@@ -31,12 +31,16 @@ Pins
    * - GND
      - supply
      - ground and substrate
-   * - EN
+   * - PD
      - in
-     - high amplifies, low turns Q1 and Q2 off, CMOS levels to VCC
+     - high powers the amplifier down and releases IREF, low runs it, CMOS
+       levels to VCC, driven by cahow_ctrl
+   * - PRE
+     - in
+     - high during the precharge phase of a wake, driven by cahow_ctrl
    * - IREF
      - in
-     - reference current sunk into the IP
+     - reference current sunk into the IP, at most 1 uA while PD is high
    * - IN, E, C, VT
      - inductor pins
      - Lg from RFIN to IN, Le from E to GND, Ld from C to VT
@@ -49,18 +53,18 @@ unless it says that it comes from the model or the schematic. VCC is fed
 through the nominal chip supply network (1 nH, 0.3 ohm, 20 pF at the pin) and
 IREF from a PMOS mirror. Three runs made the figures:
 
-* The datasheet run, ``make datasheet`` at commit 97b6343, ran the sparam,
-  noise, bias, p1db, function, iip3 and model benches at tt, slow_hot,
-  fast_cold and slow_cold, and ``doc/make_plots.py`` drew the plots and wrote
-  the tables below from it. The p1db and model benches were run again at
-  commit 520e193, whose p1db bench steps its levels 1.5 dB apart and which
-  the model bench shares. No other bench or circuit changed between those
-  commits. A figure in those tables is
-  given at every corner, including the rows that the specification sets at
-  tt alone.
+* The datasheet run, ``make datasheet`` at commit bd7ce4a, ran the sparam,
+  noise, bias, p1db, function, iip3, wake and model benches at tt, slow_hot,
+  fast_cold and slow_cold. The wake bench was run again at commit 2aaa88b,
+  whose bench drives PD and PRE straight from the logic's bridge instead of
+  through the kit's buffers, so that every netlist of the run is extracted.
+  ``doc/make_plots.py`` drew the plots and wrote the tables below from it at
+  commit e333c67. No circuit changed between those commits. A figure in those
+  tables is given at every corner, including the rows that the specification
+  sets at tt alone.
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
-  at commit ca302d3, gave the off state, the supply-network and inductor
-  ranges and the figures at the ends of the IREF tolerance.
+  at commit SIGNOFF_COMMIT, gave the supply-network and inductor ranges, the
+  figures at the ends of the IREF tolerance and the slope of the IIP3 fit.
 * The mismatch run, ``make mismatch``, gave 300 fixed-seed samples of the
   bias at tt.
 
@@ -81,8 +85,10 @@ Operating conditions
      - -20 to 85 C
    * - IREF
      - 200 uA, tolerance 5%, sunk into the IP, at least 0.2 V below VCC
-   * - EN
-     - CMOS levels to VCC, driven by the chip
+   * - PD and PRE
+     - CMOS levels to VCC, driven by cahow_ctrl
+   * - clk of cahow_ctrl
+     - 32 MHz, needed to wake and to raise rdy, may stop at any time
    * - Source and load
      - 50 ohm
    * - Chip supply network ahead of VCC
@@ -106,29 +112,62 @@ These limits hold for the whole supply, temperature and IREF range.
   The kit gives vce_max as a card value, and the core was not judged for
   lifetime under larger swings.
 * Keep VCC - V(IREF) at least 0.2 V for the mirror that feeds IREF. The IP
-  leaves 0.213 V at slow_cold (sign-off run).
-* Gate IREF at the chip for a true power-down. EN low turns Q1 and Q2 off,
-  but the IP still sinks the whole IREF through Mpd.
+  leaves 0.212 V at slow_cold (datasheet run).
+* Supply cahow_ctrl from the VCC rail. PD is high for off, so a logic
+  without supply leaves PD low and the amplifier running, and a PD high level
+  below VCC lets the feed switch leak from IREF (0.59 to 15 uA at VCC - 0.3 V
+  in the design review's scratch runs on the schematic).
+* Drive PD and PRE at all times, as cahow_ctrl does. With PRE left open at
+  half of VCC the precharge inverter draws up to 25 uA from VCC (same runs).
+* Keep clk running until rdy rises, or drop en if it stops. A clock that stops
+  during the precharge leaves pre high, rdy low and Q1 with up to 21% more
+  current than settled (same runs).
 * Use inductors with a Q of at least 10 and the DC resistance range above. A
   lower Q raises the noise figure, and Le's DC resistance sets the mirror
   ratio together with RE2.
 * The core has no ESD protection of its own. The pad ring must protect RFIN,
-  RFOUT, EN and IREF.
+  RFOUT, PD, PRE and IREF.
 
-Power-up and enable
--------------------
+Power-down and wake-up
+----------------------
 
-Drive EN high once VCC and IREF are present. The function bench ramps the
-supply at t = 0 and raises EN 300 ns later, when the supply and the mirror
-have settled. The output tone is then within 1 dB of its final level after
-80.7 to 120.5 ns over the corners, 90.6 ns at tt (datasheet run, table
-`Enable per corner`). If you raise EN together with the supply, allow for the mirror's own
-start as well.
+cahow_ctrl powers the amplifier down and wakes it from the radio's en and its
+32 MHz clk. Hold rst_n low until VCC and IREF are present. While en or rst_n
+is low, pd is high. The feed switch Msw then opens the common top of the base
+feeds, and the clamps Mb and Mb2 hold Q1's and Q2's bases at ground. No DC
+path is left from the IREF pin, so the chip's mirror goes into triode and
+delivers nothing.
 
-With EN low, Mpd pulls BIAS low and Q1 and Q2 carry at most 0.32 uA
-(slow_hot, IREF at 210 uA). The IP still sinks 210.0 to 212.9 uA of IREF over
-the corners, and the VCC pin draws at most 0.30 uA (slow_hot). These figures
-come from the sign-off run.
+When en rises, a two-flop synchroniser passes it to the state machine. On
+the next clk edge t takes the bias code from trim, and on the edge after that
+pd falls. pre stays high for the following two cycles (PRE_CYCLES), which
+puts a weak bypass across RB so that Q1's base charges faster, and four
+cycles later (WAKE_CYCLES) rdy rises. rdy therefore rises on the tenth rising
+clk edge after en rises, 9 to 10 cycles (281 to 313 ns) after en, depending on
+en's phase against clk. trim is read only at the start of a wake.
+
+When en or rst_n falls, pd rises and rdy falls at once, without the clock, so
+clk may stop right after en. Q1's current is below 1% of its on value 3.5 to
+7.3 ns after en falls.
+
+The wake bench runs the IP as the chip will: cahow_lna with the extracted core
+and a -40 dBm tone, and cahow_ctrl compiled by Icarus and run in ngspice
+through d_cosim, with clk at 32 MHz and en rising 8.2 cycles after a clock
+edge. After the wake en falls, and clk stops one cycle later. The plot shows
+the slowest corner, slow_cold, where the tone is within 0.5 dB of its settled
+level 135.7 ns after pd falls, and rdy follows 51.8 ns later (datasheet run,
+table `Wake-up per corner`). At that moment Q1's current at slow_cold is 93.0%
+of its settled value, and at the other corners 99.9 to 100.0% (wake bench,
+datasheet run). The gain follows the current only weakly through the emitter
+degeneration, so the tone is settled well before the current is. The VCC
+current never rises above its settled value by more than 1.2%.
+
+.. image:: plots/wake.png
+
+With pd high the IREF pin draws at most 0.52 nA, the VCC pin at most 0.25 nA,
+and Q1 and Q2 together at most 0.21 pA, at every corner (datasheet run, table
+`Off state per corner`, where the last figure rounds to zero). PRE high while PD is high opens
+no path either, because PD cuts the bypass too.
 
 Bias
 ----
@@ -155,22 +194,22 @@ Source point
 ------------
 
 The source reflection at Q1's base is placed on the stage's NFmin + 0.01 dB
-noise circle, at Gamma_S = 0.640 at 15.8 degrees (Zs = 166 + j98 ohm). The
-design run (``make design``) simulates the stage two-port at B on the extracted
+noise circle, at Gamma_S = 0.641 at 16.0 degrees (Zs = 165 + j99 ohm). The
+design run (``make design`` at commit cb7c288) simulates the stage two-port at B on the extracted
 core, draws its noise, available-gain and stability circles, takes 85
 candidates on nine noise circles where they meet the gain circles, and
 cascades the input network (Lg at Q = 10 with Cblk and Csh) with the stage to
 get NF, S11 and G_T at RFIN. It then simulates the whole amplifier for each
 candidate at tt, slow_hot and fast_cold. The cascade agreed with the
-simulation to 0.009 dB of NF and 0.17 dB of S11 over every candidate at tt.
-The chosen point has the lowest worst-case NF of the 13 candidates with S11 at
+simulation to 0.008 dB of NF and 0.16 dB of S11 over every candidate at tt.
+The chosen point has the lowest worst-case NF of the 16 candidates with S11 at
 most -10 dB at the three corners and S21 at least 12.5 dB at slow_hot. Lg of
-7.20 nH, Cblk of 5.90 pF and Csh of 293 fF place it.
+7.22 nH, Cblk of 5.89 pF and Csh of 289 fF place it.
 
 The chart shows the base-plane circles at tt and the RFIN noise figure of
 every candidate from the cascade. The lowest RFIN noise figure over the whole
 source plane is 1.35 dB, which the input network's Q of 10 sets, but there S11
-at RFIN is only -5.9 dB. The chosen point reads 1.52 dB by the cascade.
+at RFIN is only -5.9 dB. The chosen point reads 1.51 dB by the cascade.
 
 .. image:: source_point.png
 
@@ -188,34 +227,34 @@ NF and S11 worst over tt, slow_hot and fast_cold):
      - S21 at slow_hot
      - Against the rule
    * - chosen, NFmin + 0.01 dB circle
-     - 7.20 nH
+     - 7.22 nH
      - 1.92 dB
      - -10.0 dB
-     - 12.73 dB
+     - 12.75 dB
      - meets
    * - same circle, one step up in gain
-     - 7.39 nH
-     - 1.94 dB
+     - 7.42 nH
+     - 1.93 dB
      - -9.9 dB
-     - 12.80 dB
+     - 12.82 dB
      - misses S11 at fast_cold
    * - same circle, one step down in gain
-     - 7.14 nH
+     - 7.16 nH
      - 1.92 dB
      - -10.7 dB
-     - 12.64 dB
+     - 12.66 dB
      - meets
    * - NFmin + 0.02 dB circle, nearest point
-     - 6.82 nH
-     - 1.88 dB
+     - 6.85 nH
+     - 1.87 dB
      - -8.9 dB
-     - 12.73 dB
+     - 12.75 dB
      - misses S11 at fast_cold
    * - lowest NF of all candidates
-     - 5.17 nH
-     - 1.77 dB
+     - 5.18 nH
+     - 1.76 dB
      - -6.4 dB
-     - 12.31 dB
+     - 12.33 dB
      - misses S11 and S21
 
 The design run's own figures are in its output (``make design``), which
@@ -265,7 +304,11 @@ simulation. Its waves are complex envelopes in peak volts on 50 ohm, so a wave
 of amplitude a carries a^2/100 W. On each rising edge of clk it adds the input
 noise of NF_DB over SAMPLE_RATE_HZ, compresses the amplitude by a cubic law
 a(1 - C3 a^2) that holds its peak above a = 1/sqrt(3 C3), and applies the gain
-and phase. EN low gives zero output, and an unknown EN gives NaN.
+and phase. en low gives zero output, and an unknown en gives NaN. The model
+still has the enable input of the amplifier before its power-down, so drive en
+with the inverse of cahow_ctrl's pd. It has no wake-up time, and the model of
+the whole IP with cahow_ctrl beside it is not built yet (signoff/pending, key
+ip-model).
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +318,7 @@ and phase. EN low gives zero output, and an unknown EN gives NaN.
    * - clk
      - sample clock, output registered on its rising edge
    * - en
-     - the EN pin
+     - high amplifies, the inverse of PD
    * - rfin_i, rfin_q
      - input wave, real and imaginary parts, peak V on 50 ohm
    * - rfout_i, rfout_q

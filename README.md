@@ -2,22 +2,32 @@
 
 cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C and is untrimmed.
 
+The IP has two parts side by side. The analog amplifier, cahow_lna with its drawn core cahow_core, has a power-down pin PD that releases the reference current and holds both transistors off. The control logic, cahow_ctrl, drives it: it powers the amplifier down at once when the radio drops en, even with no clock, and wakes it on a fixed count of the radio's 32 MHz clock, raising rdy when the amplifier meets its rows.
+
 ```
         Lg 7.2 nH (Q=10)                         C───/\/\/\────VT   Ld 3.6 nH (Q=10)
  RFIN ───/\/\/\────┐                             │             │
                    │ IN        cahow_core        │ C           │ VT
         ┌──────────┴─────────────────────────────┴─────────────┴────────────┐
-        │  Cblk 5.90 pF                          │             │            │
+        │  Cblk 5.89 pF                          │             │            │
         │    └── B ──┬───────── Q1 22 x npn13G2 ─┴── C1 2.11 pF ─┬── OUT ───┼── RFOUT
-        │            │ Csh 293 fF       │ E                C2 1.37 pF       │   (50 ohm)
+        │            │ Csh 289 fF       │ E                C2 1.37 pF       │   (50 ohm)
         │      RB 5.3k (rhigh)          │                       GND         │
         │            │                  │            VT ── Cvt 50 pF ── GND │
         │  F ────────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
         │  └── Msw (gate PD) ── IREF    │            VT ── Rf 10 ohm ── VCC ┼── VCC
         │  Cdec 2.4 pF on IREF          │ Mb, Mb2 (gate PD) clamp B and B2  │
-        │  Mpre IREF ── B (gate /PRE)   │ Mpi, Mni invert PRE               │
-        └───────────────────────────────┼───────────────────────────────────┘
-                                        E ──/\/\/\── GND   Le 2 nH (Q=10)
+        │  Mpre F ── B (gate /PRE)      │ Mpi, Mni invert PRE               │
+        └──────────┬──────────┬─────────┼──────────┬────────────────────────┘
+                   PD         PRE       │          IREF
+                   │          │         E ──/\/\/\── GND   Le 2 nH (Q=10)
+        ┌──────────┴──────────┴───────┐
+        │ pd         pre              │
+  clk ──┤                        rdy  ├── rdy
+rst_n ──┤         cahow_ctrl          │
+   en ──┤                      t[2:0] ├── bias code, not built yet
+ trim ──┤                             │
+        └─────────────────────────────┘
 ```
 
 The tank has its own supply node VT inside the core. Ld returns to it, the undamped 50 pF bypass Cvt holds it at RF ground, and the 10 ohm rppd Rf feeds it from VCC and damps any resonance of the chip's supply network. The inductors stay outside the drawn core and are modelled with a Q of 10 at 2.44 GHz and a DC resistance of their own, nominally a quarter of their 2.44 GHz loss.
@@ -80,15 +90,28 @@ What is not met or not built yet stands in `signoff/pending`, which CI prints, a
 
 ## Ports
 
-| Port | Direction | Description |
+| cahow_lna | Direction | Description |
 |---|---|---|
 | RFIN | in | RF input from a 50 ohm source, DC at 0 V |
 | RFOUT | out | RF output into 50 ohm, DC blocked by C1 |
 | VCC | supply | 1.08 to 1.32 V |
 | GND | supply | ground and substrate |
-| PD | in | 1 turns Q1 and Q2 off and releases IREF and VCC, 0 amplifies, CMOS levels to VCC |
-| PRE | in | 1 puts a weak bypass across RB, so that B charges faster in the first cycles of a wake-up, 0 otherwise, CMOS levels to VCC |
-| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%. V(IREF) stays at least 0.2 V below VCC at every corner, so a PMOS mirror can feed it |
+| PD | in | 1 turns Q1 and Q2 off and releases IREF, 0 amplifies, CMOS levels to VCC |
+| PRE | in | 1 during the precharge phase of a wake, which puts a weak bypass across RB, CMOS levels to VCC |
+| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner, so a PMOS mirror can feed it |
+
+| cahow_ctrl | Direction | Description |
+|---|---|---|
+| clk | in | the radio's reference clock, 32 MHz. It is needed to wake and to raise rdy, and it may stop at any time |
+| rst_n | in | chip reset, low powers the amplifier down at once |
+| en | in | request from the radio, asynchronous to clk. 1 wakes the amplifier, 0 powers it down at once without the clock |
+| trim[2:0] | in | bias code, read when a wake starts |
+| pd | out | to PD |
+| pre | out | to PRE, high for PRE_CYCLES (2) cycles after pd falls |
+| t[2:0] | out | the bias code, loaded from trim one clk edge before pd falls, for the bias code's T pins, which are not built yet |
+| rdy | out | 1 while the amplifier meets its rows. It rises on the tenth rising clk edge after en rises (PRE_CYCLES + WAKE_CYCLES + 4) |
+
+Supply cahow_ctrl from the same rail as VCC. PD is high for off, so a logic without supply would leave the amplifier running, and a PD high level below VCC lets the feed switch leak.
 
 Q1 carries 11 times IREF, about 2.2 mA at 200 uA. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
 
@@ -96,11 +119,16 @@ The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE a
 
 ## Using it
 
-You need the tools that the machine provides: ngspice 45, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the tools that the machine provides: ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 To draw the core into build/gds/cahow_core.gds (never committed) and measure LU.b and the wide-metal spacing on it:
 
     make layout rules
+
+To compile cahow_ctrl for the wake bench's d_cosim instance into build/rtl, and to run its self-checking testbench in Icarus (the ctrl_sim bench, which prints the count of failing cases):
+
+    make rtl
+    python3 -m measure.ctrl_sim
 
 To simulate the typical corner and rerun the source-point selection on the extracted core, which redraws and extracts the core first and writes doc/source_point.png:
 
@@ -119,9 +147,11 @@ One whole run of `.ci/run` on a clean clone at commit ca302d3 took 1245 s on 8 c
 | Path | Contents |
 |---|---|
 | cells/ | the hand-written SPICE blocks: cahow_stage, cahow_bias, cahow_match, cahow_tank, cahow_core, cahow_lna, ind_q10 |
-| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors), the chip supply network and IREF mirror of the benches, and the crossings configuration |
+| rtl/ | cahow_ctrl, the control logic in synthesisable SystemVerilog, and its self-checking testbench |
+| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors, wake), the wake bench's wrapper of cahow_ctrl, the chip supply network and IREF mirror of the benches, and the crossings configuration |
 | measure/ | the Python measurement package (numpy, scikit-rf) and the benches' post steps |
 | design/ | the source-point selection run |
+| model/ | the complex-baseband SystemVerilog model of the amplifier and its testbench |
 | layout/ | the KLayout script that draws cahow_core, the rule measurement and the plot script |
 | signoff/ | cahow.toml (the whole circuit), cahow_core.toml (the drawn core), the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
