@@ -63,7 +63,7 @@ IREF from a PMOS mirror. Three runs made the figures:
   tables is given at every corner, including the rows that the specification
   sets at tt alone.
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
-  at commit SIGNOFF_COMMIT, gave the supply-network and inductor ranges, the
+  at commit 66195ad, gave the supply-network and inductor ranges, the
   figures at the ends of the IREF tolerance and the slope of the IIP3 fit.
 * The mismatch run, ``make mismatch``, gave 300 fixed-seed samples of the
   bias at tt.
@@ -287,7 +287,7 @@ curves are the model's law at the parameters fitted at the same corner.
 
 IIP3 comes from two tones at 2.44 and 2.45 GHz at three levels, -36, -31 and
 -26 dBm a tone, fitted on the 3:1 part of the IM3 curve. At tt the IM3 slope
-over the three levels is 3.008 (sign-off run), and IIP3 is -1.1 dBm. The table
+over the three levels is 3.018 (sign-off run), and IIP3 is -1.3 dBm. The table
 gives IIP3 at the other corners too, but only the slope at tt is held to 2.7 to
 3.3, so read the other corners as estimates.
 
@@ -350,10 +350,10 @@ Supply network
 
 The stability and gain rows hold over the chip's supply network ahead of VCC:
 0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin (sparam
-bench, every corner, sign-off run). Over that sweep the least K is 1.094
-(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.977 and the least S21
-12.73 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
--13.7 dBm at slow_hot (p1db bench, datasheet run).
+bench, every corner, sign-off run). Over that sweep the least K is 1.091
+(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.978 and the least S21
+12.75 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
+-13.8 dBm at slow_hot (p1db bench, sign-off run).
 
 The bypass is 50 pF so that a 100 pF pin behind 2 nH cannot ring against it
 with more than about 14 ohm at VT (schematic estimate). A smaller bypass buys
@@ -368,7 +368,7 @@ Inductors
 ---------
 
 The inductors bench reads each model in place at 2.44 GHz: Q is 10.00 for Lg,
-Le and Ld, and the DC resistances are 2.76, 0.77 and 1.38 ohm at the nominal
+Le and Ld, and the DC resistances are 2.77, 0.77 and 1.38 ohm at the nominal
 quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so the ratio is
 11.00 at tt. Over a tenth to a half of the loss, the ratio at tt moves from
 11.25 to 10.61, and every bias row still holds (sign-off run).
@@ -376,11 +376,12 @@ quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so the ratio is
 Area
 ----
 
-The core is 226.7 um wide and 311.9 um high, 70,703 um2, and the bypass's
-seven 7.15 pF units take about 33,000 um2 of it (``layout/plot_core.py`` on
-the core drawn by ``make layout``). It passes the kit's DRC with no error and
-matches LVS (``signoff run signoff/cahow_core.toml``). Every N+ area lies
-within 4.2 um of a substrate tie, and no wide-metal gap is under its rule
-(``layout/rules.py``).
+The core is 226.7 um wide and 311.8 um high, 70,681 um2, and the bypass's
+seven 7.15 pF units take about 33,000 um2 of it (the drawn core at commit
+66195ad). The power-down devices fit inside the outline that the core had
+without them. The core passes the kit's DRC with no error and matches LVS (``signoff run
+signoff/cahow_core.toml`` in the whole CI run at commit 66195ad). Every N+ area
+lies within 4.2 um of a substrate tie, and no wide-metal gap is under its rule
+(``layout/rules.py``, same run).
 
 .. image:: cahow_core.png

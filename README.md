@@ -34,59 +34,68 @@ The tank has its own supply node VT inside the core. Ld returns to it, the undam
 
 ## Results
 
-Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF. They were made by the `signoff run signoff/cahow.toml` of the whole CI run at commit ca302d3, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
+Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF. They were made by the `signoff run signoff/cahow.toml` of the whole CI run at commit 66195ad, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
-| s21 | at least 11 dB | 12.73 dB | slow_hot | extracted | sparam |
+| s21 | at least 11 dB | 12.75 dB | slow_hot | extracted | sparam |
 | s11 | at most -7 dB | -10.0 dB | fast_cold | extracted | sparam |
-| stability_k | above 1 | 1.080 | slow_cold | extracted | sparam |
-| stability_delta | below 1 | 0.977 | fast_cold | extracted | sparam |
+| stability_k | above 1 | 1.076 | slow_cold | extracted | sparam |
+| stability_delta | below 1 | 0.978 | fast_cold | extracted | sparam |
 | s21_mismatch | at least 11 dB | 13.42 dB | tt, 20 samples | extracted | sparam |
 | nf | at most 3.5 dB | 1.92 dB | slow_hot | extracted | noise |
 | nf_stretch (stretch) | at most 2.8 dB | 1.54 dB | tt | extracted | noise |
-| ip1db | at least -22 dBm | -13.7 dBm | slow_hot | extracted | p1db |
+| ip1db | at least -22 dBm | -13.8 dBm | slow_hot | extracted | p1db |
 | vc_peak (reported) | | 2.34 V | fast_cold | extracted | p1db |
-| iip3 (stretch) | at least -12 dBm | -1.1 dBm, three levels | tt | extracted | iip3 |
+| iip3 (stretch) | at least -12 dBm | -1.3 dBm, three levels | tt | extracted | iip3 |
 | supply_power | at most 3.6 mW | 2.87 mW | tt | extracted | bias |
-| supply_power_mismatch | at most 3.6 mW | 2.95 mW | tt, 20 samples | extracted | bias |
-| bias_loop | at most 10% | 0% | every corner | extracted | bias |
+| supply_power_mismatch | at most 3.6 mW | 3.08 mW | tt, 20 samples | extracted | bias |
+| bias_loop | at most 10% | 1.7% | fast_cold | extracted | bias |
 | vc_dc | at most 1.6 V | 1.29 V | fast_cold | extracted | bias |
-| function_tt | at least 11 dB | 13.52 dB | tt | extracted | function |
-| function | at least 11 dB | 12.71 dB | slow_hot | extracted | function |
-| model_p1db | at most 0.5 dB | 0.32 dB | tt | extracted core against the model | model |
-| core_area (reported) | | 70,703 um2 | | drawn | |
+| function_tt | at least 11 dB | 13.54 dB | tt | extracted | function |
+| function | at least 11 dB | 12.73 dB | slow_hot | extracted | function |
+| model_p1db | at most 0.5 dB | 0.31 dB | tt | extracted core against the model | model |
+| core_area (reported) | | 70,681 um2 | | drawn | |
 
-The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss.
+The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss. The off rows hold the amplifier with PD high and the chip's mirror asked for 210 uA, and the wake rows come from the wake bench, where cahow_ctrl runs in Icarus beside the extracted core.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
 | noise_calibration | at most 0.02 dB | 1.5e-6 dB | every corner | pad | noise |
-| iref_headroom | at least 0.2 V | 0.213 V | slow_cold | extracted | bias |
-| iref_feed | at most 3% | 2.37% | slow_cold | extracted | bias |
-| off_current | at most 1 uA | 0.32 uA | slow_hot | extracted | bias |
-| s21_iref | at least 11 dB | 12.67 dB | slow_hot, 190 uA | extracted | sparam |
+| iref_headroom | at least 0.2 V | 0.212 V | slow_cold | extracted | bias |
+| iref_feed | at most 3% | 2.34% | slow_cold | extracted | bias |
+| off_current | at most 1 uA | 2.1e-7 uA | slow_hot | extracted | bias |
+| off_iref | at most 1 uA | 5.1e-4 uA | slow_hot | extracted | bias |
+| off_vcc | at most 1 uA | 1.4e-4 uA | fast_cold | extracted | bias |
+| off_iref_pre | at most 1 uA | 5.1e-4 uA | slow_hot, PRE high | extracted | bias |
+| s21_iref | at least 11 dB | 12.68 dB | slow_hot, 190 uA | extracted | sparam |
 | nf_iref | at most 3.5 dB | 1.92 dB | slow_hot, 190 uA | extracted | noise |
 | ip1db_iref | at least -22 dBm | -14.0 dBm | slow_hot, 190 uA | extracted | p1db |
 | supply_power_iref | at most 3.6 mW | 3.01 mW | tt, 210 uA | extracted | bias |
-| s21_supply | at least 11 dB | 12.73 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
-| stability_k_supply | above 1 | 1.094 | slow_cold, 2 nH, 20 pF | extracted | sparam |
-| stability_delta_supply | below 1 | 0.977 | fast_cold, 2 nH, 0 pF | extracted | sparam |
-| ip1db_supply | at least -22 dBm | -13.7 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
+| s21_supply | at least 11 dB | 12.75 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
+| stability_k_supply | above 1 | 1.091 | slow_cold, 2 nH, 20 pF | extracted | sparam |
+| stability_delta_supply | below 1 | 0.978 | fast_cold, 2 nH, 0 pF | extracted | sparam |
+| ip1db_supply | at least -22 dBm | -13.8 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
 | supply_power_dcr | at most 3.6 mW | 2.93 mW | tt, a tenth | extracted | bias |
 | vc_dc_dcr | at most 1.6 V | 1.30 V | fast_cold, a tenth | extracted | bias |
-| iref_headroom_dcr | at least 0.2 V | 0.213 V | slow_cold | extracted | bias |
-| off_current_dcr | at most 1 uA | 0.32 uA | slow_hot | extracted | bias |
+| iref_headroom_dcr | at least 0.2 V | 0.212 V | slow_cold | extracted | bias |
+| off_current_dcr | at most 1 uA | 2.1e-7 uA | slow_hot | extracted | bias |
 | lg_q, le_q, ld_q | 9.9 to 10.1 | 10.00 | every corner | model | inductors |
-| off_iref (reported) | | 210.0 to 212.9 uA | every corner | extracted | bias |
-| off_vcc (reported) | | 0.30 uA | slow_hot | extracted | bias |
-| iip3_slope | 2.7 to 3.3 | 3.008 | tt | extracted | iip3 |
-| wake_time (reported) | | 80.7 to 120.5 ns | every corner, EN 300 ns after the supply ramp | extracted | function |
+| iip3_slope | 2.7 to 3.3 | 3.018 | tt | extracted | iip3 |
 | pin_vc_limit (reported) | | -19.3 dBm | fast_cold | extracted | p1db |
+| ctrl_failures | 0 | 0 of 33 cases | RTL, no corner | | ctrl_sim |
+| wake_time | at most 250 ns | 135.7 ns | slow_cold | extracted | wake |
+| rdy_margin | at least 0 | 51.8 ns | slow_cold | extracted | wake |
+| en_to_rdy | at most 400 ns | 307.9 ns | every corner | extracted | wake |
+| wake_surge | at most 1.5 | 1.012 | fast_cold | extracted | wake |
+| stopped_vcc | at most 1 uA | 2.5e-4 uA | slow_hot | extracted | wake |
+| stopped_iref | at most 1 uA | 5.2e-4 uA | slow_hot | extracted | wake |
+| rdy_current (reported) | | 93.0% | slow_cold | extracted | wake |
+| off_time (reported) | | 3.5 to 7.3 ns | every corner | extracted | wake |
 
 The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints, and it is empty. The model_p1db figure is the worst of the model bench's four corners. The IIP3 figure above is a stretch row and gates nothing, and the slope row iip3_slope binds at tt. pin_vc_limit is the largest available input power that keeps the collector peak at or below 1.6 V. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.080 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst).
+What is not built yet stands in `signoff/pending`, which CI prints: the bias code with its rows, its modes, the model of the whole IP and the hardened control logic. No row is unmet. The model_p1db figure is the worst of the model bench's four corners. The IIP3 figure above is a stretch row and gates nothing, and the slope row iip3_slope binds at tt. pin_vc_limit is the largest available input power that keeps the collector peak at or below 1.6 V. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.076 at slow_cold, is the thinnest margin of the design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst). rdy_current is Q1's current when rdy rises, against its settled value. The tone is settled by then at every corner, because the degenerated gain barely follows the current.
 
 ## Ports
 
@@ -138,9 +147,9 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit ca302d3 took 1245 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 71 s of pytest (267 tests), 1127 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 34 of 34 spec items and both planted faults caught (replica_one_unit at 4.23 mW of supply power, enable_well_at_vcc at 3.20 uA of off current), and 30 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending was empty. `signoff run --release` on the same clone then ended SIGNOFF PASS on both configurations (1253 s and 32 s), with the same figures.
+One whole run of `.ci/run` on a clean clone at commit 66195ad took 483 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 32 s of pytest (270 tests), 429 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 44 of 44 spec items and its three planted faults caught (feed_switch_gate_grounded at 128 to 208 uA of IREF with PD high, replica_one_unit at 4.23 mW of supply power, ctrl_sync_power_down at 29 failing testbench cases), and 16 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending held the four rows of the parts not built yet. `signoff run --release` was not run at this commit.
 
-`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (25 minutes with six ngspice runs at once on 8 cores at commit 97b6343, before the p1db bench stepped 14 levels, which made each p1db run about a fifth longer). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (11 minutes with seven ngspice runs at once on 8 cores at commit bd7ce4a). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
