@@ -47,9 +47,9 @@ XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * PRE high puts a weak bypass across RB, so B charges faster in the first cycles of a wake.
 * A strong one (w=5u) drove B towards V(IREF), which floats up to VCC while PD is high, and Q1
 * drew 11 to 14 times its current. This one only lowers the feed resistance, so B overshoots
-* by a few mV, and the VCC current peaked at 1.06 times its settled value in schematic runs
-* at the four corners. Its source is F, not IREF, so that Msw also cuts it: PRE high with PD
-* high would otherwise sink 33 to 102 uA from IREF into the clamped base.
+* by a few mV, and the VCC current peaks at 1.012 times its settled value (wake bench, four
+* corners, extracted core). Its source is F, not IREF, so that Msw also cuts it: PRE high with
+* PD high would otherwise sink 33 to 102 uA from IREF into the clamped base.
 XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate, twice Mni for the PMOS mobility
 XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives only Mpre's gate, so near minimum
 XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
