@@ -144,11 +144,13 @@ pd falls. pre stays high for the following two cycles (PRE_CYCLES), which
 puts a weak bypass across RB so that Q1's base charges faster, and four
 cycles later (WAKE_CYCLES) rdy rises. rdy therefore rises on the tenth rising
 clk edge after en rises, 9 to 10 cycles (281 to 313 ns) after en, depending on
-en's phase against clk. trim is read only at the start of a wake.
+en's phase against clk (9.02 to 9.98 cycles in the control logic's testbench,
+ctrl_sim bench in the sign-off run). trim is read only at the start of a wake.
 
 When en or rst_n falls, pd rises and rdy falls at once, without the clock, so
 clk may stop right after en. Q1's current is below 1% of its on value 3.5 to
-7.3 ns after en falls.
+7.3 ns after en falls (wake bench on the extracted core, datasheet run, table
+`Wake-up per corner`).
 
 The wake bench runs the IP as the chip will: cahow_lna with the extracted core
 and a -40 dBm tone, and cahow_ctrl compiled by Icarus and run in ngspice

@@ -243,5 +243,16 @@ Precharge bypass open while powered down
    logic never drives PRE high with PD high, but the pins accept it. Fix: the
    bypass's source is F, so PD high cuts it with the feed switch. Row
    ``off_iref_pre`` holds the IREF pin at 1 uA at most with both high (bias
-   bench, every corner). In the datasheet run the IREF pin read 0.0005 uA at
-   most with both high.
+   bench, every corner). In the datasheet run on the extracted core the IREF
+   pin read 0.0005 uA at most with both high.
+
+Wake rows judged on a schematic netlist
+   The first wake bench drove PD and PRE through two sg13g2_buf_2 cells from the
+   kit's standard-cell netlist, and ``signoff sim`` at the four corners judged
+   every wake row on the schematic, because the buffers have no layout in the
+   configuration (datasheet run, discarded). Cause: the buffers stood in for
+   the control logic's output drivers, which are not hardened yet. Fix: PD and
+   PRE come straight from the logic's bridge with 0.5 ns edges at VCC's level,
+   so every netlist of the bench is the extracted core. The rerun read the
+   same wake figures to 0.3 ns. The hardened logic's own drivers belong to the
+   step that hardens it (signoff/pending, key ctrl-hardened).
