@@ -4,6 +4,7 @@
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param ioff=210u
@@ -17,12 +18,16 @@ Vpd pd 0 PWL(0 {vdd} 150n {vdd} 151n 0 1000n 0 1001n {vdd})
 * PRE rises again late in the off state, where it must not open a path from IREF
 Vpre pre 0 PWL(0 0 150n 0 151n {vdd} 212.5n {vdd} 213.5n 0 1550n 0 1551n {vdd})
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * feed the LNA from the chip's mirror at the pin, with ammeters at VCC and IREF
 Vsupply vcc vcc_pin 0
 Vfeed iref_out iref 0
 Iref ref 0 PWL(0 0 10n 0 110n {iref} 850n {iref} 860n {ioff})
 Xmirror iref_out ref vcc 0 iref_mirror
-Xdut rfin rfout vcc_pin 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc_pin 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rs rfin 0 50
 Rl rfout 0 50
 
@@ -36,7 +41,8 @@ Vcc2 vsource2 0 PWL(0 0 10n 0 110n {vdd})
 Xsupply2 vsource2 vcc2 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Iideal vcc2 iref2 PWL(0 0 10n 0 110n {iref})
 Vlow low 0 0
-Xideal rfin2 rfout2 vcc2 0 low low iref2 cahow_lna dcrshare={dcrshare}
+Xideal rfin2 rfout2 vcc2 0 low low iref2 t2 t1 t0 cahow_lna dcrshare={dcrshare}
+.csparam code={code}
 Rs2 rfin2 0 50
 Rl2 rfout2 0 50
 
@@ -104,4 +110,17 @@ echo "off_current_ua = $&off_current_ua"
 echo "off_iref_ua = $&off_iref_ua"
 echo "off_vcc_ua = $&off_vcc_ua"
 echo "off_iref_pre_ua = $&off_iref_pre_ua"
+
+* rerun the power-up at the next code, which code 7 has not, and print the step
+* The run keeps its mismatch across alterparam and reset, so the step is the same sample's.
+if code < 7
+  let next = code + 1
+  set ic_first = $&ic_on
+  alterparam code = $&next
+  reset
+  tran 0.5n 500n 0 1n
+  meas tran ic_next avg l.xdut.xld.l1#branch from=450n to=500n
+  let trim_step_pct = 100*(ic_next/$ic_first - 1)
+  echo "trim_step_pct = $&trim_step_pct"
+end
 .endc

@@ -4,6 +4,7 @@ cahow whole amplifier from power-up, -40 dBm at 2.44 GHz
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -24,10 +25,14 @@ Vpre pre 0 pwl(0 0 {en_start} 0 {en_start+en_rise} {vdd} {en_start+62.5n} {vdd} 
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * tone through 50 ohm, 50 ohm load
 Vsrc vs 0 dc 0 sin(0 {vsig} {frequency})
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} stop={stop}

@@ -5,6 +5,7 @@ cahow two-tone intercept, 2.44 and 2.45 GHz, three stepped levels
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
 .include benches/lib/op_nodeset.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -36,11 +37,15 @@ Vpre pre 0 dc 0
 Iref ref 0 dc {iref}
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * two tones of equal open-circuit amplitude, stepped between levels with a 2 ns edge
 Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2} {tend} {a2})
 Bsrc vs 0 V = v(amp)*(sin(2*pi*f1*time) + sin(2*pi*f2*time))
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam f1={f1} f2={f2} start={start} dwell={dwell} settle={settle} tend={tend}

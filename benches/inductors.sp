@@ -5,6 +5,7 @@ cahow inductor models in place, Q at 2.44 GHz and DC resistance
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
 .include benches/lib/op_nodeset.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -18,10 +19,14 @@ Vpre pre 0 0
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * tone through 50 ohm, 50 ohm load
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .control

@@ -4,6 +4,7 @@ cahow input 1 dB compression at 2.44 GHz, stepped levels
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -35,6 +36,10 @@ Vpre pre 0 pwl(0 0 30n 0 31n {vdd} 92.5n {vdd} 93.5n 0)
 Iref ref 0 pwl(0 0 20n {iref})
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * open-circuit amplitude steps between levels with a 2 ns edge
 Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2}
 + {t3} {a2} {t3+edge} {a3} {t4} {a3} {t4+edge} {a4} {t5} {a4} {t5+edge} {a5}
@@ -43,7 +48,7 @@ Vamp amp 0 pwl(0 {a0} {t1} {a0} {t1+edge} {a1} {t2} {a1} {t2+edge} {a2}
 + {t12} {a11} {t12+edge} {a12} {t13} {a12} {t13+edge} {a13} {tend} {a13})
 Bsrc vs 0 V = v(amp)*sin(2*pi*frequency*time)
 Rsrc vs rfin 50
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} start={start} dwell={dwell} settle={settle} tend={tend}

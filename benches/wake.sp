@@ -4,6 +4,7 @@ cahow wake-up and power-down under cahow_ctrl, -40 dBm at 2.44 GHz
 .include cells/cahow_lna.spice
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -33,25 +34,27 @@ Iref ref 0 pwl(0 0 20n {iref})
 Xmirror iref_out ref vcc 0 iref_mirror
 Vfeed iref_out iref 0
 
-* logic inputs, trim at the default code 4 (100)
+* logic inputs, trim at the default code unless a row sets it
+.param code=4
+Xtrim trim2 trim1 trim0 bias_code code={code} high={vdd}
 Vclk clk 0 pulse(0 {vdd} {clk_delay} 1n 1n {period/2 - 1n} {period} {clk_pulses})
 Vreset rst_n 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 Ven en 0 pwl(0 0 {en_on} 0 {en_on + 1n} {vdd} {en_off} {vdd} {en_off + 1n} 0)
-Atologic [clk rst_n en vcc 0 0] [d_clk d_rst_n d_en d_trim2 d_trim1 d_trim0] tologic
+Atologic [clk rst_n en trim2 trim1 trim0] [d_clk d_rst_n d_en d_trim2 d_trim1 d_trim0] tologic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * control logic, compiled by make from rtl/cahow_ctrl.sv and benches/wake_ctrl.sv
 Actrl [d_clk d_rst_n d_en d_trim2 d_trim1 d_trim0] [d_pd d_pre d_t2 d_t1 d_t0 d_rdy] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cahow_ctrl_wake.vvp"]
 
-* PD and PRE with the edges of a small logic driver, rdy for the post step
-Atoanalog [d_pd d_pre d_rdy] [pd pre rdy] toanalog
+* PD, PRE and the code with the edges of a small logic driver, rdy for the post step
+Atoanalog [d_pd d_pre d_t2 d_t1 d_t0 d_rdy] [pd pre t2 t1 t0 rdy] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
 * tone through 50 ohm, 50 ohm load
 Vsrc vs 0 dc 0 sin(0 {vsig} {frequency})
 Rsrc vs rfin 50
-Xdut rfin rfout vcc_pin 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc_pin 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50
 
 .csparam frequency={frequency} vdd={vdd}

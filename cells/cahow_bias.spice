@@ -1,6 +1,6 @@
 * cahow replica bias
 
-.subckt cahow_bias IREF B PD PRE VCC GND
+.subckt cahow_bias IREF B PD PRE T2 T1 T0 VCC GND
 
 * base feed, one rhigh unit of 5.3 kohm
 * RB is about half the usual 10 kohm because Ib*RB adds to V(IREF), and at slow_cold
@@ -53,5 +53,54 @@ XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate, twice Mni for the PMOS mobility
 XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives only Mpre's gate, so near minimum
 XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
+
+* bias code
+* Seven equal units hang from Q2's base, each with its own ballast. A counted unit's collector
+* goes to IREF and takes its share from the replica, a released one goes to VCC. Code c counts
+* 7 - c units, so I(Q1)/IREF = 22/(2 + (7 - c)*f), f = Iu/I(Q2 unit), about 0.1.
+* Iu follows the ballast drop, Vt*ln(I(Q2 unit)/Iu), about 55 mV, 11 uA at tt. A step is Iu over
+* Q2's current at the lower code, and moves with that drop over temperature (about -11% at -20 C,
+* +12% at 85 C). l = 22u put the steps at 4.5 to 6.2% over the corners, l = 19u centres them in
+* 4 to 8% (5.1 to 6.8%, schematic, bias bench at every code and corner).
+* The units' base current (7*Iu/beta) adds to Ib2*RB2 and lifts I(Q1) about 12% over 11*I(Q2).
+* With it, code 4 (three units counted) gives 2.09 mA at tt, and code 7 2.50 mA, 3.34 mW at tt
+* with the released units' 75 uA at VCC.
+* Headroom is least at code 7, where Q2 carries all of IREF and the units' base current rides
+* on RB2, 0.202 V at slow_cold against 0.211 V at code 4.
+* One weighted cell would carry the kit's whole 10% area sigma; each ballasted unit carries
+* about kT/q*0.1/(kT/q + 55 mV), 3%, so steps stay monotonic where all seven change place (3 to 4).
+XQt0 C0 B2 U0 GND npn13G2 Nx=1  $ T0, one unit
+XRt0 U0 GND GND rppd w=1u l=19u  $ 4.9 kohm ballast
+XQt1a C1 B2 U1a GND npn13G2 Nx=1  $ T1, two units
+XRt1a U1a GND GND rppd w=1u l=19u
+XQt1b C1 B2 U1b GND npn13G2 Nx=1
+XRt1b U1b GND GND rppd w=1u l=19u
+XQt2a C2 B2 U2a GND npn13G2 Nx=1  $ T2, four units
+XRt2a U2a GND GND rppd w=1u l=19u
+XQt2b C2 B2 U2b GND npn13G2 Nx=1
+XRt2b U2b GND GND rppd w=1u l=19u
+XQt2c C2 B2 U2c GND npn13G2 Nx=1
+XRt2c U2c GND GND rppd w=1u l=19u
+XQt2d C2 B2 U2d GND npn13G2 Nx=1
+XRt2d U2d GND GND rppd w=1u l=19u
+
+* code steering
+* PMOS switches, because the collectors sit near V(IREF), 0.2 V under VCC, where an NMOS gate
+* at VCC has no overdrive. 2 um a unit keeps the drop near 20 mV at slow_cold with all seven counted.
+* Tk high releases its units to VCC, Tk low counts them at IREF.
+XMc0 C0 T0 IREF VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMv0 C0 T0B VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc1 C1 T1 IREF VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMv1 C1 T1B VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc2 C2 T2 IREF VCC sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMv2 C2 T2B VCC VCC sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* code inverters
+XMp0 T0B T0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn0 T0B T0 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp1 T1B T1 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1 T1B T1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp2 T2B T2 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2 T2B T2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends cahow_bias

@@ -5,6 +5,7 @@ cahow model fit, noise figure at 2.44 GHz on the extracted core
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
 .include benches/lib/op_nodeset.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -20,10 +21,14 @@ Vpre pre 0 0
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * 50 ohm source held at 290 K, noiseless 50 ohm load
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin 50 dtemp={16.85-tcorner}
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 Rload rfout 0 50 noisy=0
 
 .control

@@ -5,6 +5,7 @@ cahow model fit, S21 at 2.44 GHz on the extracted core
 .include benches/lib/iref_mirror.spice
 .include benches/lib/chip_supply.spice
 .include benches/lib/op_nodeset.spice
+.include benches/lib/bias_code.spice
 
 .param iref=200u
 .param lsup=1n csup=20p
@@ -18,10 +19,14 @@ Vpre pre 0 0
 Iref ref 0 {iref}
 Xiref iref ref vcc 0 iref_mirror
 
+* bias code, the default unless a row sets it
+.param code=4
+Xcode t2 t1 t0 bias_code code={code} high={vdd}
+
 * 50 ohm ports at RFIN and RFOUT
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc 0 pd pre iref cahow_lna dcrshare={dcrshare}
+Xdut rfin rfout vcc 0 pd pre iref t2 t1 t0 cahow_lna dcrshare={dcrshare}
 
 .control
 set num_threads=1
