@@ -77,6 +77,8 @@ CAPS = {key: group(cell, prefix, "cap_cmim") for key, cell, prefix in [
     ("Cff", "cahow_bias", "XCff")]}
 RE2 = group("cahow_bias", "XRE2", "rppd")
 RF = group("cahow_tank", "XRf", "rppd")
+TRIM = group("cahow_bias", "XQt", "npn13G2")
+BALLASTS = group("cahow_bias", "XRt", "rppd")
 
 
 def one(cell, name, model):
@@ -93,6 +95,9 @@ MB2 = one("cahow_bias", "XMb2", "sg13_lv_nmos")
 MPI = one("cahow_bias", "XMpi", "sg13_lv_pmos")
 MNI = one("cahow_bias", "XMni", "sg13_lv_nmos")
 MPRE = one("cahow_bias", "XMpre", "sg13_lv_pmos")
+STEERING = sorted(group("cahow_bias", "XMc", "sg13_lv_pmos"), key=lambda item: item[1][1], reverse=True)
+BITS = [(one("cahow_bias", "XMv" + name[3:], "sg13_lv_pmos"), one("cahow_bias", "XMp" + name[3:], "sg13_lv_pmos"),
+         one("cahow_bias", "XMn" + name[3:], "sg13_lv_nmos")) for name, _, _ in STEERING]
 
 # start the layout
 layout = pya.Layout()
@@ -414,6 +419,82 @@ box("Metal1", riser, lower.bottom - 1.0, riser + 0.6, lower.top)
 stack(riser, lower.bottom - 1.0, riser + 0.6, lower.bottom - 0.4, "Metal1", "Metal3")
 box("Metal3", riser, IREF_Y[0], riser + 0.6, lower.bottom - 0.4)
 
+# place the code units in a row of their own under Q2
+# The row keeps Q1's pitch and orientation and is centred on Q2's axis. Each code group sits symmetrically
+# about the middle, the smallest group innermost, so every group's centroid lies under Q2's.
+# Each ballast stands straight below its unit.
+ballast_ends = sorted(tuple(nodes[:2]) for _, nodes, _ in BALLASTS)
+for name, nodes, values in TRIM:
+    if int(values.get("Nx", "1")) != 1 or nodes[1] != Q2[0][1][1]:
+        raise CannotDraw(f"{name}: a code unit is an Nx=1 npn13G2 on Q2's base")
+if ballast_ends != sorted((nodes[2], nodes[3]) for _, nodes, _ in TRIM):
+    raise CannotDraw("each code unit needs one ballast of its own from its emitter to ground")
+if len({(values["w"], values["l"]) for _, _, values in BALLASTS}) != 1:
+    raise CannotDraw("the code's ballasts must be identical rppd units")
+code_nets = {}
+for unit in TRIM:
+    code_nets.setdefault(unit[1][0], []).append(unit)
+order = sorted(range(len(TRIM)), key=lambda number: (abs(number - (len(TRIM) - 1) / 2), number))
+code_row = [None] * len(TRIM)
+for net in sorted(code_nets, key=lambda net: (len(code_nets[net]), net)):
+    for unit in code_nets[net]:
+        code_row[order.pop(0)] = unit
+code_columns = [(number - (len(TRIM) - 1) / 2) * PITCH for number in range(len(TRIM))]
+
+# stack the collector buses under the F line, one for each steering switch, the first lowest
+if sorted(net for _, nodes, _ in STEERING for net in nodes[:1]) != sorted(code_nets):
+    raise CannotDraw("each code group needs its own steering switch")
+BUS_PITCH = 0.9
+bus_top = IREF_Y[0] - 0.45
+buses = {}
+for number, (_, nodes, _) in enumerate(STEERING):
+    high = bus_top - (len(STEERING) - 1 - number) * BUS_PITCH
+    buses[nodes[0]] = (high - 0.5, high)
+bus_bottom = min(low for low, _ in buses.values())
+CODE_Y = snap(bus_bottom - 0.6 - 5.1)
+for x in code_columns:
+    place(npn, x, CODE_Y)
+code_left, code_right = code_columns[0] - PITCH / 2 - 1.3, code_columns[-1] + PITCH / 2 + 1.3
+
+# join the bases on Metal1 and feed them from B2's line between two units
+box("Metal1", code_columns[0] - 0.975, CODE_Y - 1.26, code_columns[-1] + 0.975, CODE_Y - 1.02)
+joints = [x + PITCH / 2 for x in code_columns[:-1]]
+link_x = min(joints, key=lambda x: abs(x - B2_X)) - 0.3
+box("Metal2", link_x, B2_Y[0], B2_X + 0.6, B2_Y[1])
+box("Metal2", link_x, CODE_Y - 1.5, link_x + 0.6, B2_Y[1])
+stack(link_x, CODE_Y - 1.5, link_x + 0.6, CODE_Y - 1.02, "Metal1", "Metal2")
+
+# lead each collector up to its bus
+for x, (name, nodes, _) in zip(code_columns, code_row):
+    low, high = buses[nodes[0]]
+    box("Metal1", x - 0.3, CODE_Y + 1.01, x + 0.3, CODE_Y + 2.1)
+    stack(x - 0.3, CODE_Y + 1.6, x + 0.3, CODE_Y + 2.1, "Metal1", "Metal2")
+    box("Metal2", x - 0.3, CODE_Y + 1.6, x + 0.3, high)
+    stack(x - 0.3, low, x + 0.3, high, "Metal2", "Metal3")
+
+# tie the substrate above and below the row
+tie(code_left, CODE_Y + 4.4, code_right, CODE_Y + 5.1)
+tie(code_left, CODE_Y - 4.6, code_right, CODE_Y - 3.9)
+
+# place the ballasts and lead each emitter down to its own on Metal3
+ballast = pcell("rppd", w=BALLASTS[0][2]["w"], l=BALLASTS[0][2]["l"])
+ballast_pads = shapes(ballast, (8, 2))
+ballast_y = snap(CODE_Y - 4.7 - 0.6 - ballast.dbbox().top)
+for x, (name, nodes, _) in zip(code_columns, code_row):
+    place(ballast, x - 0.5, ballast_y)
+    low_pad, high_pad = (pad.moved(x - 0.5, ballast_y) for pad in ballast_pads)
+    stack(x - 0.925, CODE_Y - 0.785, x + 0.925, CODE_Y + 0.77, "Metal2", "Metal3")
+    box("Metal3", x - 0.3, high_pad.bottom - 0.1, x + 0.3, CODE_Y)
+    stack(high_pad.left, high_pad.bottom - 0.1, high_pad.right, high_pad.top + 0.1, "Metal1", "Metal3")
+    box("Metal1", low_pad.left, ballast_y + ballast.dbbox().bottom - 1.2, low_pad.right, low_pad.top)
+
+# tie the ballasts' lower ends to ground and join the row's ties at both ends
+code_tie_top = ballast_y + ballast.dbbox().bottom - 0.6
+code_tie = pya.DBox(code_left, code_tie_top - 0.7, code_right, code_tie_top)
+tie(code_tie.left, code_tie.bottom, code_tie.right, code_tie.top)
+for x in (code_left, code_right - 0.7):
+    box("Metal1", x, code_tie.bottom, x + 0.7, CODE_Y + 5.1)
+
 # place Cff across RB2
 cff, cff_top, cff_bottom = cap_bank(CAPS["Cff"], dummy_ties[1] + 4.0, B2_Y[0] - 3.0 - micron(CAPS["Cff"][0][2]["l"]))
 cff_x = cff.center().x
@@ -426,13 +507,14 @@ box("Metal4", IREF_X, IREF_Y[0], cff.right + 1.0, IREF_Y[1])
 iref_top = IREF_Y[1] + 0.35
 stack(cff_x - 0.65, iref_top - 1.3, cff_x + 0.65, iref_top, "Metal4", "TopMetal1")
 box("TopMetal1", cff_x - 1.0, iref_top - 1.3, cff_x + 1.0, cff_top.bottom + 0.1)
-cdec, cdec_top, cdec_bottom = cap_bank(CAPS["Cdec"], re2_x, iref_top - 1.3 - 4.0 - micron(CAPS["Cdec"][0][2]["l"]))
-cdec_x = snap(cdec.center().x)
-stack(cdec_x - 0.65, iref_top - 1.3, cdec_x + 0.65, iref_top, "Metal4", "TopMetal1")
-box("TopMetal1", cdec_x - 1.0, cdec_top.top - 0.1, cdec_x + 1.0, iref_top)
+cdec, cdec_top, cdec_bottom = cap_bank(CAPS["Cdec"], code_right + 1.25,
+                                       iref_top - 1.3 - 4.0 - micron(CAPS["Cdec"][0][2]["l"]))
+if not cdec_top.left + 1.0 < cff_x < cdec_top.right - 1.0:
+    raise CannotDraw("Cdec's top plate does not reach under Cff's IREF stack")
+box("TopMetal1", cff_x - 1.0, cdec_top.top - 0.1, cff_x + 1.0, iref_top)
 
 # ground RE2's tie through Cdec's bottom plate
-strap = dummy_ties[0] + 2.0
+strap = max(dummy_ties[0] + 2.0, cdec_bottom.left + 1.0)
 stack(strap, ground_tie_y - 0.7, strap + 1.3, ground_tie_y, "Metal1", "Metal5")
 box("Metal5", strap, cdec_bottom.top - 0.1, strap + 1.3, ground_tie_y)
 
@@ -613,6 +695,87 @@ box("Metal3", vcc_tie.right - 0.7, vcc_tie.bottom, vcc_x + 0.5, vcc_tie.top)
 box("Metal3", vcc_x - 0.5, vcc_tie.bottom, vcc_x + 0.5, vcc_strap[1])
 stack(vcc_x - 1.0, vcc_strap[0], vcc_x + 1.0, vcc_strap[1], "Metal3", "TopMetal2")
 
+# place the code's switches and inverters right of the PRE pin, one slice for each bit
+# A slice holds the steering pair (to IREF and to VCC) with their drains joined on Metal2 and, under
+# them, the bit's inverter, whose gate pads merge. The bit's line runs on Metal3 from the steering
+# gate through the inverter's gate down to its pin.
+SLICE_PITCH = 8.5
+first_slice = snap(pre_x + 8.5)
+slices = []
+for number, ((name, nodes, values), (release, pull_up, pull_down)) in enumerate(zip(STEERING, BITS)):
+    inverse = release[1][1]
+    if release[1][0] != nodes[0] or pull_up[1][:2] != [inverse, nodes[1]] or pull_down[1][:2] != pull_up[1][:2]:
+        raise CannotDraw(f"{name}, {release[0]}, {pull_up[0]} and {pull_down[0]} are no steering pair and inverter")
+    if values["w"] != release[2]["w"]:
+        raise CannotDraw(f"{name} and {release[0]} must be equally wide")
+    slices.append((first_slice + number * SLICE_PITCH, (name, nodes, values), release, pull_up, pull_down))
+rail = (bus_bottom - 1.2, bus_bottom - 0.6)
+upper_tie_y = (rail[0] - 1.2, rail[0] - 0.5)
+switch_bottom = snap(upper_tie_y[0] - 1.3 - max(micron(steer[2]["w"]) for _, steer, _, _, _ in slices))
+middle_tie_y = (switch_bottom - 2.2, switch_bottom - 1.5)
+block_left, block_right = slices[0][0] - 2.6, slices[-1][0] + 2.6
+
+# draw each slice
+bit_taps = []
+for x, steer, release, pull_up, pull_down in slices:
+    device_top = switch_bottom + micron(steer[2]["w"])
+    steer_gate, steer_source, steer_drain, steer_active = mosfet(steer, "pmos", x + 0.255, device_top, gate_below=True)
+    release_gate, release_source, release_drain, _ = mosfet(release, "pmos", x + 1.855, device_top, gate_below=True)
+    up_gate, up_source, up_drain, up_active = mosfet(pull_up, "pmos", x + 1.855, middle_tie_y[0] - 0.9, gate_below=True)
+    _, _, down_drain, down_active = mosfet(pull_down, "nmos", x + 1.855, up_active.bottom - 1.2)
+
+    # join the switches' drains and lead them up to the bit's bus
+    low, high = buses[steer[1][0]]
+    level = steer_active.center().y
+    riser_x = x + 1.055
+    box("Metal2", steer_drain.left, level - 0.19, release_drain.right, level + 0.19)
+    stack(riser_x - 0.3, level - 0.19, riser_x + 0.3, level + 0.19, "Metal2", "Metal3")
+    box("Metal3", riser_x - 0.3, level - 0.19, riser_x + 0.3, high)
+    start = min(column for column, unit in zip(code_columns, code_row) if unit[1][0] == steer[1][0]) - 0.3
+    box("Metal3", start, low, riser_x + 0.3, high)
+
+    # lead the sources up to the IREF rail and the well ties
+    stack(steer_source.left, steer_source.bottom, steer_source.right, steer_source.top, "Metal1", "Metal2")
+    box("Metal2", steer_source.left, steer_source.bottom, steer_source.right, rail[1])
+    box("Metal1", release_source.left, release_source.top, release_source.right, upper_tie_y[0] + 0.1)
+    box("Metal1", up_source.left, up_source.top, up_source.right, middle_tie_y[0] + 0.1)
+
+    # lead the inverter's output up to the release switch's gate
+    inverse_tap = tap(release_gate, 0.3, -0.5, "Metal2")
+    box("Metal2", up_drain.left, down_drain.bottom, up_drain.right, inverse_tap.top)
+
+    # run the bit's line from the steering gate to the inverter's gate
+    bit_taps.append((x, tap(steer_gate, 0.0, -0.5, "Metal3")))
+    tap(up_gate, -1.6, 0.0, "Metal3")
+
+# tie the well to VCC and the pull-downs' sources to ground
+well_tie(block_left, upper_tie_y[0], block_right, upper_tie_y[1])
+well_tie(block_left, middle_tie_y[0], block_right, middle_tie_y[1])
+box("Metal1", block_left, middle_tie_y[0], block_left + 0.7, upper_tie_y[1])
+box("NWell", block_left - 0.24, up_active.bottom - 0.31, block_right + 0.24, upper_tie_y[1] + 0.24)
+switch_ground = pya.DBox(block_left, down_active.bottom - 1.15, block_right, down_active.bottom - 0.45)
+tie(switch_ground.left, switch_ground.bottom, switch_ground.right, switch_ground.top)
+
+# lead each bit's line down to its pin stack
+bit_bottom = switch_ground.bottom - 3.0
+for x, bit_tap in bit_taps:
+    box("Metal3", x - 0.2, bit_bottom, x + 0.2, bit_tap.top)
+    stack(x - 1.0, bit_bottom, x + 1.0, bit_bottom + 2.0, "Metal3", "TopMetal2")
+
+# bring IREF down to the rail
+iref_drop = slices[0][0] - 1.5
+box("Metal4", iref_tie.right, IREF_Y[0], iref_drop + 0.6, IREF_Y[1])
+box("Metal4", iref_drop, rail[0], iref_drop + 0.6, IREF_Y[1])
+stack(iref_drop, rail[0], iref_drop + 0.6, rail[1], "Metal2", "Metal4")
+box("Metal2", iref_drop, rail[0], slices[-1][0] + 0.045, rail[1])
+
+# bring VCC from Mpi's well tie down to the switches' well on Metal5
+vcc_feed = (block_left, block_left + 0.8)
+box("Metal3", vcc_tie.right - 0.7, vcc_tie.bottom, vcc_feed[1], vcc_tie.top)
+stack(vcc_feed[0], vcc_tie.bottom, vcc_feed[1], vcc_tie.top, "Metal3", "Metal5")
+box("Metal5", vcc_feed[0], upper_tie_y[0], vcc_feed[1], vcc_tie.top)
+stack(vcc_feed[0], upper_tie_y[0], vcc_feed[1], upper_tie_y[1], "Metal1", "Metal5")
+
 # draw the ground ring
 # A substrate tie with Metal1 to Metal5 above it runs round the core, so every route that leaves
 # the core crosses it on TopMetal1 or TopMetal2.
@@ -645,6 +808,9 @@ for row in range(cvt_rows):
     middle_y = cvt_y + row * (cvt_l + 3.0) + cvt_l / 2
     box("Metal5", inner.left - 0.1, middle_y - 3.0, cvt_bottom.left + 0.1, middle_y + 3.0)
 box("Metal1", ground_tie.right, ground_tie.bottom, inner.right, ground_tie.top)
+box("Metal1", switch_ground.right, switch_ground.bottom, inner.right, switch_ground.top)
+for x in (code_left, code_right - 2.0):
+    box("Metal1", x, inner.bottom, x + 2.0, code_tie.bottom + 0.1)
 
 
 def pin(name, side, centre, width=10.0):
@@ -701,8 +867,9 @@ stack(iref_x - 1.0, IREF_Y[0] - 0.7, iref_x + 1.0, IREF_Y[1] + 0.7, "Metal4", "T
 box("TopMetal2", iref_x - 2.0, outer.bottom + 1.0, iref_x + 2.0, IREF_Y[1] + 0.7)
 pin("IREF", "bottom", iref_x, 6.0)
 
-# bring PD and PRE out below
-for name, x, low in (("PD", pd_x, pd_bottom), ("PRE", pre_x, pre_bottom)):
+# bring PD, PRE and the code's bits out below
+bit_pins = [(steer[1][1], x, bit_bottom) for x, steer, _, _, _ in slices]
+for name, x, low in [("PD", pd_x, pd_bottom), ("PRE", pre_x, pre_bottom)] + bit_pins:
     box("TopMetal2", x - 1.0, outer.bottom + 1.0, x + 1.0, low + 2.0)
     pin(name, "bottom", x, 6.0)
 
