@@ -465,7 +465,7 @@ box("Metal2", link_x, CODE_Y - 1.5, link_x + 0.6, B2_Y[1])
 stack(link_x, CODE_Y - 1.5, link_x + 0.6, CODE_Y - 1.02, "Metal1", "Metal2")
 
 # lead each collector up to its bus
-for x, (name, nodes, _) in zip(code_columns, code_row):
+for x, (_, nodes, _) in zip(code_columns, code_row):
     low, high = buses[nodes[0]]
     box("Metal1", x - 0.3, CODE_Y + 1.01, x + 0.3, CODE_Y + 2.1)
     stack(x - 0.3, CODE_Y + 1.6, x + 0.3, CODE_Y + 2.1, "Metal1", "Metal2")
@@ -480,7 +480,7 @@ tie(code_left, CODE_Y - 4.6, code_right, CODE_Y - 3.9)
 ballast = pcell("rppd", w=BALLASTS[0][2]["w"], l=BALLASTS[0][2]["l"])
 ballast_pads = shapes(ballast, (8, 2))
 ballast_y = snap(CODE_Y - 4.7 - 0.6 - ballast.dbbox().top)
-for x, (name, nodes, _) in zip(code_columns, code_row):
+for x in code_columns:
     place(ballast, x - 0.5, ballast_y)
     low_pad, high_pad = (pad.moved(x - 0.5, ballast_y) for pad in ballast_pads)
     stack(x - 0.925, CODE_Y - 0.785, x + 0.925, CODE_Y + 0.77, "Metal2", "Metal3")
@@ -530,6 +530,8 @@ stack(strap - 1.25, -4.6, strap + 1.25, -3.9, "Metal1", "Metal5")
 # place Cblk with its bottom plate under the base bus
 cblk_w, cblk_l = (micron(CAPS["Cblk"][0][2][key]) for key in ("w", "l"))
 cblk, cblk_top, cblk_bottom = cap_bank(CAPS["Cblk"], csh_bottom.left - 3.0 - cblk_w, BASE_BUS[0] - 3.0 - cblk_l)
+if cblk_bottom.right > code_left - 1.0 or csh_bottom.bottom < CODE_Y + 5.1:
+    raise CannotDraw("Csh or Cblk overhangs the code's row")
 inside = [x for x in columns if cblk.left + cblk_w / 4 < x < cblk.right - cblk_w / 4]
 box("Metal5", inside[0] - PITCH / 2, cblk_bottom.top - 0.1, inside[-1] + PITCH / 2, BASE_BUS[1] - 0.3)
 for x_left, x_right in zip(inside, inside[1:]):
