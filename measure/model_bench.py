@@ -9,16 +9,26 @@ from pathlib import Path
 
 import numpy as np
 
-from .benchfiles import read_setup, report, run, run_folder
+from .benchfiles import read_setup, read_wave, report, run, run_folder, spice_number
 from .errors import MeasurementError
 from .largesignal import input_p1db_dbm, small_signal_gain_db
 from .modelfit import amplitude_v, complex_gain, compression_db, fit_c3, model_ip1db_dbm, p1db_error_db
 from .ngspice import write_spiceinit
 from .p1db_post import measure_levels
+from .wake_post import crossing, settle_time
 
-# the model's small-signal decks, then the p1db bench's stepped levels
-DECKS = ("benches/model/s21.sp", "benches/model/nf.sp", "benches/p1db.sp")
+# the model's small-signal and wake decks, then the p1db bench's stepped levels
+DECKS = ("benches/model/s21.sp", "benches/model/nf.sp", "benches/model/wake.sp", "benches/p1db.sp")
 MODEL_SOURCES = ("model/cahow_lna.sv", "model/cahow_lna_point.sv")
+MODEL_INCLUDE = "model"
+
+# bias code of the decks when signoff sets none, the one that cahow_ctrl loads at reset
+DEFAULT_CODE = 4
+CODES = range(8)
+# The header that signoff writes sets the code too, but the deck's own line comes after it and
+# wins, so the deck's line is rewritten.
+CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+WAKE_COLUMNS = ("time", "v(rfout)", "v(pd)")
 
 # Samples and seed of the model's run at the 1 dB point
 MODEL_SAMPLES = 4000
@@ -40,13 +50,32 @@ def environment_file(name):
     return path
 
 
-def run_deck(source, folder, header, netlist):
-    """Copy a bench deck with the corner's header and netlist after its title line, run it in
-    ngspice and fail on any error."""
-    title, _, body = source.read_text().partition("\n")
+def bias_code():
+    """The bias code that signoff sets through $SIGNOFF_CODE, or the default code."""
+    text = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not text:
+        return DEFAULT_CODE
+    value = spice_number(text)
+    if value != round(value) or round(value) not in CODES:
+        raise MeasurementError(f"SIGNOFF_CODE = {text}, must be a whole code from 0 to 7")
+    return int(round(value))
+
+
+def set_code(text, code, name):
+    """The deck with its one `.param code=N` line set to code."""
+    found = CODE_LINE.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"{name} sets the code on {len(found)} lines, expected one '.param code=N'")
+    return CODE_LINE.sub(f".param code={code}", text)
+
+
+def run_deck(source, folder, header, netlist, code):
+    """Copy a bench deck at this code with the corner's header and netlist after its title line,
+    run it in ngspice and fail on any error."""
+    title, _, body = set_code(source.read_text(), code, source.name).partition("\n")
     name = source.stem
     (folder / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    print(f"model bench: running {source}", file=sys.stderr)
+    print(f"model bench: running {source} at code {code}", file=sys.stderr)
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False).returncode
@@ -64,7 +93,8 @@ def run_model(folder, root, parameters, pin_dbm):
                   f"-Pcahow_lna_point.SEED={MODEL_SEED}"]
     image = folder / "cahow_lna_point.vvp"
     compile_command = ["iverilog", "-g2012", "-s", "cahow_lna_point", "-o", str(image),
-                       *overrides, *(str(root / source) for source in MODEL_SOURCES)]
+                       f"-I{root / MODEL_INCLUDE}", *overrides,
+                       *(str(root / source) for source in MODEL_SOURCES)]
     result = subprocess.run(compile_command, capture_output=True, text=True, check=False)
     # iverilog exits 0 on a value that it cannot read, and says so only on stderr
     if result.returncode != 0 or result.stderr.strip():
@@ -86,8 +116,19 @@ def read_model_power(text):
     return values[0]
 
 
+def measure_wake(folder):
+    """Time in ns from PD falling until the output tone stays within 0.5 dB of its settled level."""
+    setup = read_setup(folder / "wake_setup.txt", ("frequency", "vdd", "ref_start", "stop"))
+    names, (time, output, power_down) = read_wave(folder / "wake_wave.txt", len(WAKE_COLUMNS))
+    if [name.lower() for name in names] != list(WAKE_COLUMNS):
+        raise MeasurementError(f"wake_wave.txt: expected columns {WAKE_COLUMNS}, got {names}")
+    pd_fall = crossing(time, power_down, setup["vdd"] / 2, False, name="PD")
+    settled = settle_time(time, output, setup["frequency"], pd_fall, setup["ref_start"], setup["stop"])
+    return (settled - pd_fall) * 1e9
+
+
 def fit(folder):
-    """Fit the model's parameters from the three decks' outputs in folder."""
+    """Fit the model's parameters from the decks' outputs in folder."""
     s21 = read_setup(folder / "s21.txt", ("s21_re", "s21_im"))
     noise = read_setup(folder / "nf.txt", ("nf_db",))
     gain_db, phase_deg = complex_gain(s21["s21_re"], s21["s21_im"])
@@ -104,7 +145,14 @@ def fit(folder):
         "gain_db": gain_db, "phase_deg": phase_deg, "nf_db": noise["nf_db"], "c3_per_v2": float(c3),
         "fit_rms_db": float(rms), "gain_small_db": gain_small, "ip1db_dbm": ip1db,
         "pout_at_ip1db_dbm": ip1db + gain_small - 1.0, "model_ip1db_dbm": model_ip1db_dbm(c3),
+        "wake_ns": measure_wake(folder),
     }, pin, pout
+
+
+def write_figures(folder, figures):
+    """Write every figure as `name value`, for the per-code parameter file."""
+    lines = [f"{name} {value:.6g}" for name, value in figures.items()]
+    (folder / "model_figures.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_levels(folder, pin, pout, figures):
@@ -122,24 +170,49 @@ def write_parameters(folder, parameters):
     (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
 
 
+def source_commit(root):
+    """The project's commit, and whether tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown", "unknown"
+    return commit, "yes" if changes else "no"
+
+
+def write_run(folder, root, code):
+    """Write what made this run, for the per-code parameter file."""
+    commit, modified = source_commit(root)
+    lines = [f"code {code}", f"corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+             f"commit {commit}", f"modified {modified}"]
+    (folder / "model_run.txt").write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = run_folder()
     root = Path.cwd()
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
+    code = bias_code()
+    write_run(folder, root, code)
     write_spiceinit(folder, sourcepath=root)
     for deck in DECKS:
-        run_deck(root / deck, folder, header, netlist)
+        run_deck(root / deck, folder, header, netlist, code)
 
     figures, pin, pout = fit(folder)
     write_levels(folder, pin, pout, figures)
     parameters = {"GAIN_DB": figures["gain_db"], "PHASE_DEG": figures["phase_deg"],
-                  "NF_DB": figures["nf_db"], "C3": figures["c3_per_v2"]}
+                  "NF_DB": figures["nf_db"], "C3": figures["c3_per_v2"], "WAKE_NS": figures["wake_ns"]}
     write_parameters(folder, parameters)
-    model_pout = run_model(folder, root, parameters, figures["ip1db_dbm"])
+    law = {name: parameters[name] for name in ("GAIN_DB", "PHASE_DEG", "NF_DB", "C3")}
+    model_pout = run_model(folder, root, law, figures["ip1db_dbm"])
     figures["model_pout_dbm"] = model_pout
     figures["p1db_error_db"] = p1db_error_db(model_pout, figures["pout_at_ip1db_dbm"])
+    figures = {"code": code, **figures}
     report(figures)
+    write_figures(folder, figures)
 
 
 if __name__ == "__main__":
