@@ -206,8 +206,7 @@ def main():
     parameters = {"GAIN_DB": figures["gain_db"], "PHASE_DEG": figures["phase_deg"],
                   "NF_DB": figures["nf_db"], "C3": figures["c3_per_v2"], "WAKE_NS": figures["wake_ns"]}
     write_parameters(folder, parameters)
-    law = {name: parameters[name] for name in ("GAIN_DB", "PHASE_DEG", "NF_DB", "C3")}
-    model_pout = run_model(folder, root, law, figures["ip1db_dbm"])
+    model_pout = run_model(folder, root, parameters, figures["ip1db_dbm"])
     figures["model_pout_dbm"] = model_pout
     figures["p1db_error_db"] = p1db_error_db(model_pout, figures["pout_at_ip1db_dbm"])
     figures = {"code": code, **figures}

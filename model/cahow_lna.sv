@@ -1,25 +1,32 @@
 // cahow-front LNA, complex-baseband model
-//
-// Waves are complex envelopes in peak volts on 50 ohm, so a wave x carries
-// |x|^2 / 100 W. The output is registered on the rising edge of clk.
+
+`include "cahow_lna_codes.svh"
 
 `timescale 1ns / 1ps
 
+// Waves are complex envelopes in peak volts on 50 ohm, so a wave x carries |x|^2 / 100 W. The
+// output is registered on the rising edge of clk. The figures of each bias code come from
+// cahow_lna_codes.svh. GAIN_DB to WAKE_NS, where set, replace the default code's figures, for
+// example with those of another corner.
 module cahow_lna #(
-  parameter real GAIN_DB = 13.5,
-  parameter real PHASE_DEG = 0.0,
-  parameter real NF_DB = 1.5,
-  parameter real C3 = 0.0,
+  parameter real GAIN_DB = 0.0 / 0.0,
+  parameter real PHASE_DEG = 0.0 / 0.0,
+  parameter real NF_DB = 0.0 / 0.0,
+  parameter real C3 = 0.0 / 0.0,
+  parameter real WAKE_NS = 0.0 / 0.0,
   parameter real SAMPLE_RATE_HZ = 200e6,
   parameter integer SEED = 1
 ) (
-  input  logic clk,
-  input  logic en,
-  input  real  rfin_i,
-  input  real  rfin_q,
-  output real  rfout_i = 0.0 / 0.0,
-  output real  rfout_q = 0.0 / 0.0
+  input  logic       clk,
+  input  logic       pd,
+  input  logic [2:0] t,
+  input  real        rfin_i,
+  input  real        rfin_q,
+  output real        rfout_i = 0.0 / 0.0,
+  output real        rfout_q = 0.0 / 0.0
 );
+
+  import cahow_lna_codes::*;
 
   // constants
   localparam real PI = 3.14159265358979323846;
@@ -28,33 +35,99 @@ module cahow_lna #(
   localparam real R = 50.0;
   localparam real NAN = 0.0 / 0.0;
 
-  // derived constants
-  localparam real F = 10.0 ** (NF_DB / 10.0);
-  localparam real SIGMA = $sqrt(K * T0 * (F - 1.0) * SAMPLE_RATE_HZ * R);
-  localparam real G_RE = 10.0 ** (GAIN_DB / 20.0) * $cos(PHASE_DEG * PI / 180.0);
-  localparam real G_IM = 10.0 ** (GAIN_DB / 20.0) * $sin(PHASE_DEG * PI / 180.0);
-  localparam real A_SAT = C3 > 0.0 ? 1.0 / $sqrt(3.0 * C3) : 0.0;
+  // figures of one code, with the overrides on the default code
+  function automatic real pick(input int code, input real override, input real table_value);
+    return (code == DEFAULT_CODE && override == override) ? override : table_value;
+  endfunction
 
-  // reject parameters outside the law
+  function automatic real gain_db_of(input int code);
+    return pick(code, GAIN_DB, code_gain_db(code));
+  endfunction
+
+  function automatic real phase_deg_of(input int code);
+    return pick(code, PHASE_DEG, code_phase_deg(code));
+  endfunction
+
+  function automatic real nf_db_of(input int code);
+    return pick(code, NF_DB, code_nf_db(code));
+  endfunction
+
+  function automatic real c3_of(input int code);
+    return pick(code, C3, code_c3(code));
+  endfunction
+
+  function automatic real wake_ns_of(input int code);
+    return pick(code, WAKE_NS, code_wake_ns(code));
+  endfunction
+
+  // reject figures outside the law
   initial begin
-    if (!(NF_DB >= 0.0)) $fatal(1, "cahow_lna: NF_DB = %g, must be at least 0", NF_DB);
-    if (!(C3 >= 0.0)) $fatal(1, "cahow_lna: C3 = %g, must be at least 0", C3);
     if (!(SAMPLE_RATE_HZ > 0.0)) $fatal(1, "cahow_lna: SAMPLE_RATE_HZ = %g, must be positive", SAMPLE_RATE_HZ);
+    for (int code = 0; code < 8; code++) begin
+      if (!(gain_db_of(code) - gain_db_of(code) == 0.0 && phase_deg_of(code) - phase_deg_of(code) == 0.0))
+        $fatal(1, "cahow_lna: code %0d: gain %g dB and phase %g deg must be finite", code,
+               gain_db_of(code), phase_deg_of(code));
+      if (!(nf_db_of(code) >= 0.0)) $fatal(1, "cahow_lna: code %0d: NF %g dB, must be at least 0", code, nf_db_of(code));
+      if (!(c3_of(code) >= 0.0)) $fatal(1, "cahow_lna: code %0d: C3 %g, must be at least 0", code, c3_of(code));
+      if (!(wake_ns_of(code) >= 0.0)) $fatal(1, "cahow_lna: code %0d: wake %g ns, must be at least 0", code, wake_ns_of(code));
+    end
+  end
+
+  // figures in effect, set when pd falls
+  logic [2:0] code;
+  logic on = 1'b0;
+  real fall_ns;
+  real wake_ns = NAN;
+  real sigma = 0.0;
+  real g_re = NAN;
+  real g_im = NAN;
+  real c3 = NAN;
+  real a_sat = 0.0;
+
+  // start a wake with the code present on the pins
+  task automatic start_wake();
+    real gain, phase, noise_factor;
+    on = 1'b1;
+    fall_ns = $realtime;
+    code = t;
+    if ($isunknown(code)) begin
+      wake_ns = NAN;
+      return;
+    end
+    gain = 10.0 ** (gain_db_of(code) / 20.0);
+    phase = phase_deg_of(code) * PI / 180.0;
+    noise_factor = 10.0 ** (nf_db_of(code) / 10.0);
+    wake_ns = wake_ns_of(code);
+    g_re = gain * $cos(phase);
+    g_im = gain * $sin(phase);
+    sigma = $sqrt(K * T0 * (noise_factor - 1.0) * SAMPLE_RATE_HZ * R);
+    c3 = c3_of(code);
+    a_sat = c3 > 0.0 ? 1.0 / $sqrt(3.0 * c3) : 0.0;
+  endtask
+
+  // Every change of pd to 0 starts a wake and any other change ends it. T is read only here,
+  // as the pins let it move only while PD is high.
+  always @(pd) begin
+    if (pd === 1'b0) start_wake();
+    else on = 1'b0;
   end
 
   // output over input amplitude of the cubic, held at its peak above a_sat
   function automatic real compression(input real a);
-    if (C3 == 0.0 || a < A_SAT) return 1.0 - C3 * a * a;
-    return (2.0 / 3.0) * A_SAT / a;
+    if (c3 == 0.0 || a < a_sat) return 1.0 - c3 * a * a;
+    return (2.0 / 3.0) * a_sat / a;
   endfunction
 
   integer seed = SEED;
   real n_i, n_q, u_i, u_q, a, w_i, w_q;
 
   always @(posedge clk) begin
+    // catch a pd that starts low, or whose fall shares this time step and is not yet seen
+    if (pd === 1'b0 && !on) start_wake();
+
     // add the input noise
-    n_i = SIGMA * ($dist_normal(seed, 0, 1_000_000) / 1.0e6);
-    n_q = SIGMA * ($dist_normal(seed, 0, 1_000_000) / 1.0e6);
+    n_i = sigma * ($dist_normal(seed, 0, 1_000_000) / 1.0e6);
+    n_q = sigma * ($dist_normal(seed, 0, 1_000_000) / 1.0e6);
     u_i = rfin_i + n_i;
     u_q = rfin_q + n_q;
 
@@ -63,13 +136,21 @@ module cahow_lna #(
     w_i = u_i * compression(a);
     w_q = u_q * compression(a);
 
-    // apply S21 and the enable
-    case (en)
-      1'b1: begin
-        rfout_i <= G_RE * w_i - G_IM * w_q;
-        rfout_q <= G_IM * w_i + G_RE * w_q;
-      end
+    // apply S21 once awake
+    case (pd)
       1'b0: begin
+        if (wake_ns != wake_ns) begin
+          rfout_i <= NAN;
+          rfout_q <= NAN;
+        end else if ($realtime - fall_ns < wake_ns) begin
+          rfout_i <= 0.0;
+          rfout_q <= 0.0;
+        end else begin
+          rfout_i <= g_re * w_i - g_im * w_q;
+          rfout_q <= g_im * w_i + g_re * w_q;
+        end
+      end
+      1'b1: begin
         rfout_i <= 0.0;
         rfout_q <= 0.0;
       end

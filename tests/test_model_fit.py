@@ -2,14 +2,18 @@
 
 import math
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure.errors import MeasurementError
-from measure.model_bench import SPICE_ERROR, fit, read_model_power
+from measure.model_bench import (DECKS, SPICE_ERROR, bias_code, fit, measure_wake, read_model_power,
+                                  set_code)
 from measure.modelfit import (amplitude_v, complex_gain, compression_db, fit_c3, model_ip1db_dbm,
                               p1db_error_db)
 
+ROOT = Path(__file__).resolve().parents[1]
 LEVELS = np.array([-36, -26, -21, -18, -16, -14.5, -13, -11.5, -10, -8.5, -7, -5.5, -4, -2.0])
 
 
@@ -145,3 +149,66 @@ def test_missing_levels_fail(tmp_path):
     write_run(tmp_path)
     with pytest.raises(MeasurementError):
         fit(tmp_path)
+
+
+@pytest.mark.parametrize("text, code", [(None, 4), ("", 4), ("3.0", 3), ("0", 0), ("7", 7)])
+def test_code_from_signoff(monkeypatch, text, code):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CODE", text)
+    assert bias_code() == code
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "2.5", "four"])
+def test_code_outside_the_pins_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(MeasurementError):
+        bias_code()
+
+
+def test_every_deck_takes_the_code():
+    for deck in DECKS:
+        text = set_code((ROOT / deck).read_text(), 6, deck)
+        lines = [line for line in text.splitlines() if line.lower().startswith(".param code")]
+        print(deck, lines)
+        assert lines == [".param code=6"]
+        assert "code={code}" in text
+
+
+def test_a_deck_without_one_code_line_fails():
+    with pytest.raises(MeasurementError):
+        set_code("title\n.param iref=200u\n.end\n", 3, "none.sp")
+    with pytest.raises(MeasurementError):
+        set_code("title\n.param code=4\n.param code=5\n.end\n", 3, "two.sp")
+
+
+def write_wake(folder, write_wave, unequal_time, tau=20e-9, fall=250e-9):
+    """A wake deck's output: the tone's envelope rises as 1 - exp(-t / tau) after PD falls."""
+    frequency = 2.44e9
+    time = unequal_time(600e-9)
+    power_down = np.where(time < fall, 1.2, np.where(time < fall + 1e-9, 1.2 * (1 - (time - fall) / 1e-9), 0.0))
+    middle = fall + 0.5e-9
+    envelope = np.where(time > middle, 1 - np.exp(-(time - middle) / tau), 0.0)
+    output = 0.05 * envelope * np.sin(2 * np.pi * frequency * time)
+    write_wave(folder / "wake_wave.txt", ["time", "v(rfout)", "v(pd)"], [time, output, power_down])
+    (folder / "wake_setup.txt").write_text(
+        f"frequency {frequency}\nvdd 1.2\nref_start 500e-9\nstop 600e-9\n")
+    # the envelope is within 0.5 dB of its end from here on
+    return tau * math.log(1 / (1 - 10 ** (-0.5 / 20))) * 1e9
+
+
+def test_wake_of_an_exponential_envelope(tmp_path, write_wave, unequal_time):
+    expected = write_wake(tmp_path, write_wave, unequal_time)
+    measured = measure_wake(tmp_path)
+    print(f"wake {measured:.2f} ns, envelope within 0.5 dB after {expected:.2f} ns")
+    # Four-period windows stepped by one period reach 0.5 dB up to four periods early.
+    assert expected - 2.0 < measured < expected + 0.5
+
+
+def test_wake_needs_its_columns(tmp_path, write_wave, unequal_time):
+    write_wake(tmp_path, write_wave, unequal_time)
+    wave = tmp_path / "wake_wave.txt"
+    wave.write_text(wave.read_text().replace("v(pd)", "v(en)", 1))
+    with pytest.raises(MeasurementError):
+        measure_wake(tmp_path)

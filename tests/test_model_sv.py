@@ -10,11 +10,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "cahow_lna.sv", ROOT / "model" / "cahow_lna_point.sv"]
+INCLUDE = ROOT / "model"
 TOP = "cahow_lna_point"
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 BANDWIDTH = 200e6
-NOISELESS = {"GAIN_DB": 13.5, "PHASE_DEG": -120, "NF_DB": 0, "C3": 10.875, "SAMPLES": 10, "SEED": 3}
+NOISELESS = {"GAIN_DB": 13.5, "PHASE_DEG": -120, "NF_DB": 0, "C3": 10.875, "WAKE_NS": 52.5,
+             "SAMPLES": 10, "SEED": 3}
 
 
 def run_point(tmp_path, parameters):
@@ -23,7 +25,7 @@ def run_point(tmp_path, parameters):
         assert shutil.which(tool), f"missing tool: {tool}"
     image = tmp_path / "point.vvp"
     overrides = [f"-P{TOP}.{name}={value}" for name, value in parameters.items()]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *overrides, "-o", str(image),
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", f"-I{INCLUDE}", *overrides, "-o", str(image),
                                *map(str, SOURCES)], capture_output=True, text=True, timeout=60)
     if compiled.returncode != 0 or not image.exists():
         return compiled, None
@@ -70,7 +72,14 @@ def test_noisy_point_adds_the_noise_power(tmp_path):
     assert read_power(run) == pytest.approx(expected, abs=0.1)
 
 
-@pytest.mark.parametrize("name", ["GAIN_DB", "PHASE_DEG", "NF_DB", "C3", "PIN_DBM", "SAMPLES", "SEED"])
+@pytest.mark.parametrize("wake_ns", [0.0, 2.5, 487.6])
+def test_point_averages_only_after_the_wake(tmp_path, wake_ns):
+    _, run = run_point(tmp_path, dict(NOISELESS, WAKE_NS=wake_ns, PIN_DBM=-40))
+    expected = closed_form_dbm(13.5, 0.0, 10.875, -40.0)
+    assert read_power(run) == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("name", ["GAIN_DB", "PHASE_DEG", "NF_DB", "C3", "WAKE_NS", "PIN_DBM", "SAMPLES", "SEED"])
 def test_absent_parameter_fails(tmp_path, name):
     parameters = dict(NOISELESS, PIN_DBM=-10)
     del parameters[name]
@@ -79,7 +88,7 @@ def test_absent_parameter_fails(tmp_path, name):
     assert "pout_dbm" not in run.stdout
 
 
-@pytest.mark.parametrize("name", ["PIN_DBM", "SAMPLES"])
+@pytest.mark.parametrize("name", ["PIN_DBM", "SAMPLES", "WAKE_NS"])
 def test_garbled_parameter_fails(tmp_path, name):
     parameters = dict(NOISELESS, PIN_DBM=-10)
     parameters[name] = "minus10"
