@@ -16,11 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 EXTRACTED = ROOT / "build" / "extracted" / "cahow_core.spice"
 LAYOUT_SCRIPT = ROOT / "layout" / "cahow_core.py"
-CORE_PORTS = ("IN", "E", "C", "VT", "OUT", "VCC", "GND", "PD", "PRE", "IREF")
+CORE_PORTS = ("IN", "E", "C", "VT", "OUT", "VCC", "GND", "PD", "PRE", "IREF", "T2", "T1", "T0")
 MATCH_NETS = {"Cblk": ("IN", "b"), "Csh": ("b", "GND")}
 LIMITS = ROOT / "signoff" / "cahow.limits.toml"
 IREF_FEED = "iref_mirror.spice"
 CHIP_SUPPLY = "chip_supply.spice"
+BIAS_CODE = "bias_code.spice"
 
 # nominal chip supply network ahead of the VCC pin
 SUPPLY = "lsup=1n rsup=0.3 csup=20p"
@@ -385,17 +386,19 @@ def stage_deck(corner, folder, iref=200e-6, points=166, cells=CELLS):
 .include {core.resolve()}
 .include {library / IREF_FEED}
 .include {library / CHIP_SUPPLY}
+.include {library / BIAS_CODE}
 
 * extracted core at b, with IN left empty, and the off-core inductors of the top cell
-Xcore 0 e c vt out vcc 0 pd pre iref b cahow_core_at_b
+Xcore 0 e c vt out vcc 0 pd pre iref t2 t1 t0 b cahow_core_at_b
 XLe e 0 ind_q10 l={values['le']:.6g} dcr={dcr['le']:.6g}
 XLd vt c ind_q10 l={values['ld']:.6g} dcr={dcr['ld']:.6g}
 
-* supply through the chip's nominal network, PD and PRE low, and the IREF feed at the pin
+* supply through the chip's nominal network, PD and PRE low, the default code, and the IREF feed at the pin
 Vsource vsource 0 {{vdd}}
 Xsupply vsource vcc 0 chip_supply {SUPPLY}
 Vpd pd 0 0
 Vpre pre 0 0
+Xcode t2 t1 t0 bias_code code=4 high={{vdd}}
 {iref_feed("iref", iref)}
 
 * port 1 at B through an ideal fixture DC block, port 2 is the 50 ohm load
@@ -437,19 +440,21 @@ def lna_deck(corner, folder, top, iref=200e-6, cells=CELLS):
 .include {top}
 .include {library / IREF_FEED}
 .include {library / CHIP_SUPPLY}
+.include {library / BIAS_CODE}
 
 * Each copy has its own supply network, because a shared VCC pin would couple
 * the .sp copy's noise into the .noise copy.
 Vsource vsource 0 {{vdd}}
 Vpd pd 0 0
 Vpre pre 0 0
+Xcode t2 t1 t0 bias_code code=4 high={{vdd}}
 
 * copy for .noise: 290 K source, noiseless load
 Xsupply1 vsource vcc1 0 chip_supply {SUPPLY}
 {iref_feed("iref1", iref, "vcc1")}
 Vsrc vs 0 dc 0 ac 1
 Rsrc vs rfin1 50 dtemp={{16.85-tcorner}}
-Xnoise rfin1 rfout1 vcc1 0 pd pre iref1 cahow_lna
+Xnoise rfin1 rfout1 vcc1 0 pd pre iref1 t2 t1 t0 cahow_lna
 Rload rfout1 0 50 noisy=0
 
 * copy for .sp between 50 ohm ports
@@ -457,7 +462,7 @@ Xsupply2 vsource vcc2 0 chip_supply {SUPPLY}
 {iref_feed("iref2", iref, "vcc2")}
 Vport1 rfin2 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout2 0 dc 0 ac 0 portnum 2 z0 50
-Xsp rfin2 rfout2 vcc2 0 pd pre iref2 cahow_lna
+Xsp rfin2 rfout2 vcc2 0 pd pre iref2 t2 t1 t0 cahow_lna
 .csparam Rbase=50
 
 .control

@@ -1,5 +1,5 @@
 * typed-in extracted core without Csh, which the design run refuses
-.subckt cahow_core IN E C VT OUT VCC GND PD PRE IREF
+.subckt cahow_core IN E C VT OUT VCC GND PD PRE IREF T2 T1 T0
 X0 OUT GND cap_cmim l=30.19u w=30.19u
 X1 IN b cap_cmim l=60u w=60u
 X2 C b E GND npn13g2 nx=1

@@ -1,5 +1,5 @@
 * typed-in extracted core with Cblk drawn as two caps between IN and b, which the design run refuses
-.subckt cahow_core IN E C VT OUT VCC GND PD PRE IREF
+.subckt cahow_core IN E C VT OUT VCC GND PD PRE IREF T2 T1 T0
 X0 OUT GND cap_cmim l=30.19u w=30.19u
 X1 IN b cap_cmim l=42.4u w=42.4u
 X10 b IN cap_cmim l=42.4u w=42.4u
