@@ -256,3 +256,23 @@ Wake rows judged on a schematic netlist
    so every netlist of the bench is the extracted core. The rerun read the
    same wake figures to 0.3 ns. The hardened logic's own drivers belong to the
    step that hardens it (signoff/pending, key ctrl-hardened).
+
+Code step taken on a powered copy
+   The bias bench's first step measurement moved the ideally fed copy's T pins
+   from code c to c + 1 while it ran. At slow_hot ngspice stopped with
+   "timestep too small" in a trim unit or in Q1 at the moment of the switch,
+   with 1 ns and with 20 ns edges (schematic, scratch runs, not kept). Cause:
+   while both steering switches of a group are half on, the unit's collector
+   node is held by almost nothing, and the HBT model fails to converge. The
+   pins forbid moving T while PD is low anyway. Fix: the bench measures the
+   current at code c, then sets code c + 1 with ``alterparam``, resets and
+   reruns the power-up, so the step comes from the same instance and the same
+   mismatch sample and no switch moves while powered.
+
+Model bench deaf to the code
+   The first model bench copied its decks with their own ``.param code=4``
+   after signoff's header, so a run at ``--at code=3`` returned exactly the
+   default code's figures (schematic, tt). Cause: a command bench receives
+   ``at`` values only as environment variables, and the deck's own line won.
+   Fix: the bench rewrites the copied decks' ``.param code`` line from
+   SIGNOFF_CODE, and each run folder records the code that it ran.

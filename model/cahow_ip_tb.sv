@@ -345,22 +345,23 @@ module cahow_ip_tb;
     run_tone(2.0 * A_SAT, 10.0, 0.0, 2000);
     check("gain at 2 a_sat", gain_db(), SATURATED_GAIN_DB, 0.05, "dB");
 
-    // move T while PD is low, which leaves the figures alone
+    // move T while PD is low, which is flagged and leaves the figures alone
+    $display("note: the next error line is expected");
     t = 3'(SECOND_CODE);
     run_tone(A_SMALL, 30.0, 360.0 * 5.0 / 64.0, 1024);
     check("phase after T moved while on", phase_deg(), PHASE_DEG, 1.0, "deg");
+    check("T moves flagged while on", real'(lna.pin_rule_breaches), 1.0, 0.0, "");
 
     // check that PD high gives exactly zero, with the noise still drawn
     pd = 1'b1;
     run_tone(A_1DB, 0.0, 11.0, 1000);
     check_count("zero with PD high again", nonzero, 0);
 
-    // wake at the code moved while on, which now takes the table's figures
+    // wake at the moved code, for which corner figures have no entry
+    $display("note: the next error line is expected");
     pd = 1'b0;
-    check_wake("wake at the moved code", code_wake_ns(SECOND_CODE), 1000.0);
-    run_tone(A_SMALL, 30.0, 360.0 * 5.0 / 64.0, 4096);
-    check("gain at the moved code", gain_db(), code_gain_db(SECOND_CODE), 0.02, "dB");
-    check("phase at the moved code", phase_deg(), code_phase_deg(SECOND_CODE), 0.2, "deg");
+    run_tone(A_SMALL, 30.0, 360.0 * 5.0 / 64.0, 400);
+    check_count("NaN at another code with corner figures", unknown, samples);
 
     // check that an unknown T when PD falls gives NaN
     pd = 1'b1;

@@ -7,7 +7,8 @@
 // Waves are complex envelopes in peak volts on 50 ohm, so a wave x carries |x|^2 / 100 W. The
 // output is registered on the rising edge of clk. The figures of each bias code come from
 // cahow_lna_codes.svh. GAIN_DB to WAKE_NS, where set, replace the default code's figures, for
-// example with those of another corner.
+// example with those of another corner. The table holds tt only, so with any of them set a wake
+// at another code has no figures of its own and gives NaN.
 module cahow_lna #(
   parameter real GAIN_DB = 0.0 / 0.0,
   parameter real PHASE_DEG = 0.0 / 0.0,
@@ -73,6 +74,13 @@ module cahow_lna #(
     end
   end
 
+  // corner figures in place of the table's
+  localparam bit OVERRIDDEN = GAIN_DB == GAIN_DB || PHASE_DEG == PHASE_DEG || NF_DB == NF_DB ||
+                              C3 == C3 || WAKE_NS == WAKE_NS;
+
+  // T moves that the pins forbid, counted for testbenches
+  int pin_rule_breaches = 0;
+
   // figures in effect, set when pd falls
   logic [2:0] code;
   logic on = 1'b0;
@@ -94,6 +102,11 @@ module cahow_lna #(
       wake_ns = NAN;
       return;
     end
+    if (OVERRIDDEN && code != DEFAULT_CODE) begin
+      $error("cahow_lna: wake at code %0d with corner figures, which hold for code %0d only", code, DEFAULT_CODE);
+      wake_ns = NAN;
+      return;
+    end
     gain = 10.0 ** (gain_db_of(code) / 20.0);
     phase = phase_deg_of(code) * PI / 180.0;
     noise_factor = 10.0 ** (nf_db_of(code) / 10.0);
@@ -110,6 +123,14 @@ module cahow_lna #(
   always @(pd) begin
     if (pd === 1'b0) start_wake();
     else on = 1'b0;
+  end
+
+  // flag T moving while PD is low; the figures keep the code of the wake
+  always @(t) begin
+    if (pd === 1'b0) begin
+      pin_rule_breaches += 1;
+      $error("cahow_lna: T moved to %b while PD is low", t);
+    end
   end
 
   // output over input amplitude of the cubic, held at its peak above a_sat
