@@ -45,7 +45,7 @@ model:
 	vvp -n build/model/cahow_ip_tb.vvp
 
 # fit the model at every bias code at tt and write model/cahow_lna_codes.svh, outside CI
-# MODEL_CODES_FLAGS=--schematic fits the schematic while the drawn core lacks the code
+# MODEL_CODES_FLAGS=--schematic fits the schematic instead of the extracted core
 MODEL_CODES_RUN := build/modes/model
 MODEL_CODES_FLAGS ?=
 model-codes: deps layout

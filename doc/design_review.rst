@@ -249,8 +249,8 @@ Third round: power-down, wake-up and bias code
 The plan for the power-down, the wake-up and the bias code was read with the
 same method before it was built. Failing cases are the plan's, worked by hand
 or in scratch runs on the schematic with estimated wire loads. P1, P5 and P7
-belong to the bias code, which the next step builds, and stand in
-``signoff/pending`` under the key ``bias-code`` until then.
+belong to the bias code, built in the step after the power-down, and their
+runs are those of that step.
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +266,13 @@ belong to the bias code, which the next step builds, and stand in
        current, and a scaled copy of IREF sourced from VCC gives 3.62 mW at
        code 7 with its PMOS at 0.13 V at slow_cold.
      - high
-     - A bipolar DAC of equal replica units steered between BIAS and VT, not
-       built yet.
-     - Next step, the bias code: rows ``default_current``, ``trim_step``,
-       ``iref_headroom`` at every code and ``supply_power_code7``. Pending
-       under ``bias-code``.
+     - Seven equal npn13G2 units on Q2's base, each with a 19 um rppd
+       ballast, steered by PMOS switches between IREF (counted) and VCC.
+       Code c counts 7 - c units. I(Q1) at code 4 is 2.086 mA at tt and
+       within -3.7 to +4.2% of it over the corners (extracted).
+     - Rows ``default_current``, ``default_current_corners``, ``trim_step``,
+       ``iref_headroom_code`` and ``supply_power_code7`` on the bias bench
+       in the sign-off run, every corner where the row says so.
    * - P2
      - An RB bypass held to the end of the count overdrives Q1 (1.65 times
        its current at tt, 2.4 times at slow_cold) and settles after rdy.
@@ -302,10 +304,12 @@ belong to the bias code, which the next step builds, and stand in
    * - P5
      - Code sweeps on transients would overrun the CI budget.
      - medium
-     - Code loops on the bias bench alone in CI, transients at other codes
-       in ``make modes``, not built yet.
-     - Next step, the bias code and its modes. ``.ci/run`` prints each
-       configuration's time. Pending under ``modes``.
+     - Code loops on the bias bench alone in CI, and the wake bench at the
+       code's two ends. sparam, noise, bias and p1db at every code and
+       corner, iip3 and the model's fits at every code at tt run in
+       ``make modes`` outside CI (doc/modes.rst).
+     - ``.ci/run`` prints each configuration's time, and the README records
+       the whole run.
    * - P6
      - t set on the edge at which pd falls moves T while PD is low.
      - low
@@ -318,9 +322,14 @@ belong to the bias code, which the next step builds, and stand in
        cannot stay within 4 to 8%.
      - medium
      - Steps are measured against the lower code's current, with equal
-       units switched 1, 2 and 4 and ballast near l = 22u. Not built yet.
-     - Next step, the bias code: ``trim_step`` at every corner and with 20
-       mismatch samples. Pending under ``bias-code``.
+       units switched 1, 2 and 4. l = 22u gave 4.5 to 6.2% over the
+       corners on the schematic, and l = 19u centres them at 5.07 to 6.82%
+       (extracted). The step is taken on one instance and one mismatch
+       sample by rerunning the power-up at the next code.
+     - Rows ``trim_step`` at every corner and ``trim_step_mismatch`` with 20
+       samples at tt (least step 5.08%). The planted fault
+       ``bias_code_unit_missing`` drops one of T2's units, and the step from
+       code 3 to 4 falls to 0%.
 
 Fourth round: the power-down as built
 -------------------------------------
@@ -409,3 +418,98 @@ model benches were not part of this reading.
      - None. The bias rows are judged on the extracted core, and a schematic
        run needs the name ``xdut.xcore.xbias.e2`` in a copy of the deck.
      - No test.
+
+Fifth round: the bias code as built
+-----------------------------------
+
+A reviewer who had no part in the bias code read its cell, its layout, the
+bias and wake benches, the new rows and the model at commit 5e4b799, and ran
+the bias bench at every code and corner with the IREF and DC-resistance ends,
+the sparam bench at every code and corner, the wake and model benches at the
+code's ends, and mismatch samples at codes 0, 3 and 7. It did not run the
+whole sign-off, p1db, iip3, noise or function at other codes, or mismatch on
+the wake. Every figure is from the extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - Code 7 at slow_cold with IREF at 210 uA leaves 0.1996 V of IREF
+       headroom. The code units' base current rides on RB2 and Q1's larger
+       base current passes Msw.
+     - medium
+     - Not built. Msw at 30 um with ballasts of l = 20u gave 0.2003 V on the
+       schematic (doc/attempts/iref_headroom_code7.rst). The datasheet limits
+       code 7 to IREF at 205 uA or less at 1.08 V and -20 C.
+     - Row ``iref_headroom_code_iref``, unmet and listed in
+       ``signoff/pending``.
+   * - B2
+     - Code 7 at tt draws more than 3.6 mW in 2 of 20 mismatch samples
+       (3.678 mW at most), and 3.50 mW without mismatch at 210 uA.
+     - medium
+     - None in the circuit. The default code keeps its rows, and the code
+       range follows from a default of at least 2.0 mA with three steps of
+       4 to 8% above it. The datasheet gives code 7's power with mismatch.
+     - Row ``supply_power_code7_mismatch`` (reported), 20 samples at tt.
+   * - B3
+     - T pins at half of VCC turn both steering switches on, so VCC feeds
+       IREF: 29 uA at VCC with PD high (75 uA at fast_cold), and 9.5 mA in Q1
+       with PD low (tt).
+     - medium
+     - The datasheet requires T2 to T0 to be driven at CMOS levels of VCC at
+       all times, as cahow_ctrl does from reset.
+     - No test. The case lies outside the conditions of use.
+   * - B4
+     - The model's corner figures replaced only the default code, so a wake
+       at another code mixed tt figures with another corner's (1.78 dB of
+       error at the 1 dB point, slow_hot, code 0). The table came from the
+       schematic.
+     - medium
+     - With corner figures set, a wake at another code gives NaN and an
+       error. The table is regenerated from ``make modes`` on the extracted
+       core.
+     - ``make model`` (check "NaN at another code with corner figures"), and
+       the header of model/cahow_lna_codes.svh.
+   * - B5
+     - The wake surge at fast_cold grew from 1.012 to 1.231 at code 4 and
+       1.393 at code 0 (1.419 at 210 uA and a tenth of the DC resistance),
+       because the seven units add capacitance on B2, which lags B during
+       the precharge.
+     - medium
+     - None in the circuit, as every case stays under 1.5. A larger Cff
+       slowed the replica loop (doc/attempts/iref_headroom_code7.rst). The
+       datasheet and the cell's comment give the new figures.
+     - Rows ``wake_surge`` and ``wake_surge_code`` (codes 0 and 7) on the
+       wake bench, every corner.
+   * - B6
+     - The model ignored T moving while PD is low without a word.
+     - low
+     - The model counts and reports each such move as an error and keeps
+       the code of the wake.
+     - ``make model`` (check "T moves flagged while on").
+   * - B7
+     - The replica loop's overshoot after a 10% IREF step at fast_cold grew
+       from 1.7% to 7.0% at code 4 and 8.7% at code 7 (10.0% in the worst of
+       20 samples at code 7 and 190 uA).
+     - low
+     - None. The row's limit of 10% holds at every code without mismatch.
+     - Rows ``bias_loop`` and ``bias_loop_code`` (codes 0 and 7 at both IREF
+       ends), every corner.
+   * - B8
+     - The pending list, the README diagram and a Makefile comment still
+       called the code unbuilt, and the default current of 2.086 mA misses
+       the plan's 2.1 to 2.2 mA budget. The code's units sit in a matched row
+       of their own 33 um below Q2, not in Q1's row, which has no room.
+     - low
+     - The records were corrected. The budget miss is stated in the
+       datasheet, and the row of 2.0 to 2.4 mA is met. The code row is
+       ordered T2 T2 T1 T0 T1 T2 T2 so that each group's centroid lies under
+       Q2.
+     - ``signoff/pending`` as CI prints it.
+
