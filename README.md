@@ -1,23 +1,24 @@
 # cahow-front
 
-cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C and is untrimmed.
+cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C. Its gain is untrimmed, and a 3-bit bias code sets Q1's current in steps of 5 to 7%, for a low-power mode, a linearity mode or to trim out the chip's IREF error at test.
 
-The IP has two parts side by side. The analog amplifier, cahow_lna with its drawn core cahow_core, has a power-down pin PD that releases the reference current and holds both transistors off. The control logic, cahow_ctrl, drives it: it powers the amplifier down at once when the radio drops en, even with no clock, and wakes it on a fixed count of the radio's 32 MHz clock, raising rdy when the amplifier meets its rows.
+The IP has two parts side by side. The analog amplifier, cahow_lna with its drawn core cahow_core, has a power-down pin PD that releases the reference current and holds both transistors off, and the bias code pins T2, T1 and T0. The control logic, cahow_ctrl, drives it: it powers the amplifier down at once when the radio drops en, even with no clock, and wakes it on a fixed count of the radio's 32 MHz clock, raising rdy when the amplifier meets its rows.
 
 ```
-        Lg 7.2 nH (Q=10)                         C───/\/\/\────VT   Ld 3.6 nH (Q=10)
+        Lg 7.3 nH (Q=10)                         C───/\/\/\────VT   Ld 3.6 nH (Q=10)
  RFIN ───/\/\/\────┐                             │             │
                    │ IN        cahow_core        │ C           │ VT
         ┌──────────┴─────────────────────────────┴─────────────┴────────────┐
-        │  Cblk 5.89 pF                          │             │            │
+        │  Cblk 5.83 pF                          │             │            │
         │    └── B ──┬───────── Q1 22 x npn13G2 ─┴── C1 2.11 pF ─┬── OUT ───┼── RFOUT
-        │            │ Csh 289 fF       │ E                C2 1.37 pF       │   (50 ohm)
+        │            │ Csh 287 fF       │ E                C2 1.37 pF       │   (50 ohm)
         │      RB 5.3k (rhigh)          │                       GND         │
         │            │                  │            VT ── Cvt 50 pF ── GND │
         │  F ────────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
         │  └── Msw (gate PD) ── IREF    │            VT ── Rf 10 ohm ── VCC ┼── VCC
         │  Cdec 2.4 pF on IREF          │ Mb, Mb2 (gate PD) clamp B and B2  │
         │  Mpre F ── B (gate /PRE)      │ Mpi, Mni invert PRE               │
+        │  7 x npn13G2 on B2, 4.9k each │ to IREF or VCC by T2, T1, T0      │
         └──────────┬──────────┬─────────┼──────────┬────────────────────────┘
                    PD         PRE       │          IREF
                    │          │         E ──/\/\/\── GND   Le 2 nH (Q=10)
@@ -25,7 +26,7 @@ The IP has two parts side by side. The analog amplifier, cahow_lna with its draw
         │ pd         pre              │
   clk ──┤                        rdy  ├── rdy
 rst_n ──┤         cahow_ctrl          │
-   en ──┤                      t[2:0] ├── bias code, not built yet
+   en ──┤                      t[2:0] ├── T2, T1, T0
  trim ──┤                             │
         └─────────────────────────────┘
 ```
@@ -107,7 +108,8 @@ What is not built yet stands in `signoff/pending`, which CI prints: the bias cod
 | GND | supply | ground and substrate |
 | PD | in | 1 turns Q1 and Q2 off and releases IREF, 0 amplifies, CMOS levels to VCC |
 | PRE | in | 1 during the precharge phase of a wake, which puts a weak bypass across RB, CMOS levels to VCC |
-| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner, so a PMOS mirror can feed it |
+| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner and code at 200 uA, so a PMOS mirror can feed it (at code 7 and 210 uA, 0.1996 V at slow_cold) |
+| T2, T1, T0 | in | bias code, binary, 4 (100) is the default, higher codes more current. CMOS levels to VCC, driven at all times. Changes only while PD is high |
 
 | cahow_ctrl | Direction | Description |
 |---|---|---|
@@ -117,14 +119,14 @@ What is not built yet stands in `signoff/pending`, which CI prints: the bias cod
 | trim[2:0] | in | bias code, read when a wake starts |
 | pd | out | to PD |
 | pre | out | to PRE, high for PRE_CYCLES (2) cycles after pd falls |
-| t[2:0] | out | the bias code, loaded from trim one clk edge before pd falls, for the bias code's T pins, which are not built yet |
+| t[2:0] | out | to T2, T1 and T0, the bias code, loaded from trim one clk edge before pd falls, 4 after reset |
 | rdy | out | 1 while the amplifier meets its rows. It rises on the tenth rising clk edge after en rises (PRE_CYCLES + WAKE_CYCLES + 4) |
 
 Supply cahow_ctrl from the same rail as VCC. PD is high for off, so a logic without supply would leave the amplifier running, and a PD high level below VCC lets the feed switch leak.
 
-Q1 carries 11 times IREF, about 2.2 mA at 200 uA. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
+Q1 carries 2.09 mA at the default code and 200 uA at tt, 1.61 mA at code 0 and 2.50 mA at code 7. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
 
-The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE and IREF. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
+The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE, IREF, T2, T1 and T0. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
 
 ## Using it
 
@@ -160,8 +162,8 @@ One whole run of `.ci/run` on a clean clone at commit 66195ad took 483 s on 8 co
 | benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors, wake), the wake bench's wrapper of cahow_ctrl, the chip supply network and IREF mirror of the benches, and the crossings configuration |
 | measure/ | the Python measurement package (numpy, scikit-rf) and the benches' post steps |
 | design/ | the source-point selection run |
-| model/ | the complex-baseband SystemVerilog model of the amplifier and its testbench |
+| model/ | the complex-baseband SystemVerilog model of the amplifier, its generated figures per bias code, the model of the whole IP with the real cahow_ctrl, and its testbench |
 | layout/ | the KLayout script that draws cahow_core, the rule measurement and the plot script |
 | signoff/ | cahow.toml (the whole circuit), cahow_core.toml (the drawn core), the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, crossings, plots |
+| doc/ | datasheet, design review, design failures, attempts at unmet rows, crossings, modes, plots |
