@@ -105,6 +105,7 @@ MODEL_PARAMETERS = [
     ("PHASE_DEG", "Phase of S21 at 2.44 GHz", "degree", 2),
     ("NF_DB", "Noise figure at 2.44 GHz", "dB", 3),
     ("C3", "Cubic coefficient", "1/V2", 2),
+    ("WAKE_NS", "PD falling to the output within 0.5 dB", "ns", 1),
 ]
 
 

@@ -274,7 +274,7 @@ def write_run_tree(root):
                     "# pin_dbm pout_transistor_dbm pout_model_dbm\n"
                     "-36 -22.5 -22.4\n-17 -3.5 -3.6\n-14 -0.6 -0.7\n-11 2.0 2.1\n")
                 (folder / "model_parameters.txt").write_text(
-                    "# GAIN_DB PHASE_DEG NF_DB C3\n13.5455 82.4451 1.52138 11.9304\n")
+                    "# GAIN_DB PHASE_DEG NF_DB C3 WAKE_NS\n13.5455 82.4451 1.52138 11.9304 53.2787\n")
 
 
 def run_generator(runs, doc, config, *options):
