@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sparam noise bias function p1db iip3 inductors wake
 
-.PHONY: all deps sim design layout rules plot model model-codes rtl test pytest signoff mismatch crossings datasheet clean
+.PHONY: all deps sim design layout rules plot model model-codes rtl test pytest signoff mismatch crossings modes datasheet clean
 
 all: test
 
@@ -85,6 +85,49 @@ mismatch: deps
 # bias, sparam and noise once at the crossings of the specification's ranges, outside CI
 crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml bias sparam noise --corner fast_hot_low,slow_cold_high,rc_slow_hbt_fast,rc_fast_hbt_slow --samples 0 -j 2 --out build/crossings
+
+# the RF benches at each bias code and the model fit at tt, then doc/modes.rst, outside CI
+# Each row keeps its own corners, so iip3 runs at tt alone.
+MODES_CONFIG ?= signoff/cahow.toml
+MODES_BENCHES := sparam noise bias p1db iip3
+MODES_CODES := 0 1 2 3 4 5 6 7
+empty :=
+space := $(empty) $(empty)
+comma := ,
+MODES_SWEEP := $(subst $(space),$(comma),$(MODES_CODES))
+# ngspice runs at once, one thread each
+MODES_JOBS ?= 6
+# SCHEMATIC=1 runs the schematics in place of the extracted core
+SCHEMATIC ?=
+MODES_NETLIST := $(if $(SCHEMATIC),--schematic)
+
+# run signoff sim into $(1), logging its output to $(1).log and its status to $(1).status
+# A missed row is a result (status 1). Any other status, or a row that was not measured, stops make.
+define modes_sim
+{ $(SIGNOFF) sim $(MODES_CONFIG) $(2) --samples 0 -j $(MODES_JOBS) $(MODES_NETLIST) --out $(1) 2>&1; \
+  echo $$? > $(1).status; } | tee $(1).log; \
+case "$$(cat $(1).status)" in 0|1) ;; *) false ;; esac && ! grep -q '^row [^ ]*, not measured' $(1).log \
+  || { echo "== failed with status $$(cat $(1).status), see $(1).log"; exit 1; }
+endef
+
+modes: deps $(if $(SCHEMATIC),,layout)
+	rm -rf build/modes
+	mkdir -p $(addprefix build/modes/,$(MODES_BENCHES))
+	@{ echo "commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)"; \
+	  echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "config $(MODES_CONFIG)"; \
+	  echo "schematic $(if $(SCHEMATIC),yes,no)"; } > build/modes/run.txt
+	@cat build/modes/run.txt
+	@for code in $(MODES_CODES); do \
+	  for bench in $(MODES_BENCHES); do \
+	    echo "== $$bench at code $$code"; \
+	    $(call modes_sim,build/modes/$$bench/code_$$code,$$bench --at code=$$code); \
+	  done; \
+	done
+	@echo "== model at tt, codes $(MODES_CODES)"; \
+	$(call modes_sim,build/modes/model,model --corner tt --at code=$(MODES_SWEEP))
+	$(PYTHON) -m measure.model_codes build/modes/model
+	$(PYTHON) doc/make_modes.py build/modes
 
 # the datasheet's benches at every corner, then its plots and tables, outside CI
 DATASHEET_BENCHES := sparam noise bias p1db function iip3 wake model
