@@ -102,11 +102,13 @@ SCHEMATIC ?=
 MODES_NETLIST := $(if $(SCHEMATIC),--schematic)
 
 # run signoff sim into $(1), logging its output to $(1).log and its status to $(1).status
-# A missed row is a result (status 1). Any other status, or a row that was not measured, stops make.
+# A missed row is a result (status 1). Any other status, no verdict at all, or a row that was
+# not measured stops make.
 define modes_sim
 { $(SIGNOFF) sim $(MODES_CONFIG) $(2) --samples 0 -j $(MODES_JOBS) $(MODES_NETLIST) --out $(1) 2>&1; \
   echo $$? > $(1).status; } | tee $(1).log; \
-case "$$(cat $(1).status)" in 0|1) ;; *) false ;; esac && ! grep -q '^row [^ ]*, not measured' $(1).log \
+case "$$(cat $(1).status)" in 0|1) ;; *) false ;; esac && grep -q '^row ' $(1).log \
+  && ! grep -q '^row [^ ]*, not measured' $(1).log \
   || { echo "== failed with status $$(cat $(1).status), see $(1).log"; exit 1; }
 endef
 
