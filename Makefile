@@ -88,7 +88,7 @@ crossings: deps
 
 # the RF benches at each bias code and the model fit at tt, then doc/modes.rst, outside CI
 # Each row keeps its own corners, so iip3 runs at tt alone.
-MODES_CONFIG ?= signoff/cahow.toml
+MODES_CONFIG ?= benches/modes.toml
 MODES_BENCHES := sparam noise bias p1db iip3
 MODES_CODES := 0 1 2 3 4 5 6 7
 empty :=
