@@ -77,9 +77,10 @@ signoff: deps rtl
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# 300 mismatch samples of the bias, outside CI
+# 300 mismatch samples of the bias at the default code, outside CI
+# --at code=4 holds the code rows there too, so that they share the samples
 mismatch: deps
-	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300 -j 2 --out build/mismatch
+	$(SIGNOFF) sim signoff/cahow.toml bias --corner tt --samples 300 --at code=4 -j 2 --out build/mismatch
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv
 
 # bias, sparam and noise once at the crossings of the specification's ranges, outside CI

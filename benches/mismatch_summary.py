@@ -5,7 +5,7 @@ import statistics
 import sys
 from pathlib import Path
 
-ROWS = ("supply_power_mismatch", "mirror_ratio_mismatch")
+ROWS = ("supply_power_mismatch", "mirror_ratio_mismatch", "trim_step_mismatch")
 
 
 def samples(path, row):

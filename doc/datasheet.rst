@@ -196,27 +196,30 @@ Source point
 ------------
 
 The source reflection at Q1's base is placed on the stage's NFmin + 0.01 dB
-noise circle, at Gamma_S = 0.641 at 16.0 degrees (Zs = 165 + j99 ohm). The
-design run (``make design`` at commit cb7c288) simulates the stage two-port at B on the extracted
+noise circle, at Gamma_S = 0.645 at 15.9 degrees (Zs = 166 + j101 ohm). The
+design run (``make design`` at commit ea137f3, with the bias code at its default) simulates the stage two-port at B on the extracted
 core, draws its noise, available-gain and stability circles, takes 85
 candidates on nine noise circles where they meet the gain circles, and
 cascades the input network (Lg at Q = 10 with Cblk and Csh) with the stage to
 get NF, S11 and G_T at RFIN. It then simulates the whole amplifier for each
 candidate at tt, slow_hot and fast_cold. The cascade agreed with the
-simulation to 0.008 dB of NF and 0.16 dB of S11 over every candidate at tt.
-The chosen point has the lowest worst-case NF of the 16 candidates with S11 at
-most -10 dB at the three corners and S21 at least 12.5 dB at slow_hot. Lg of
-7.22 nH, Cblk of 5.89 pF and Csh of 289 fF place it.
+simulation to 0.01 dB of NF and 0.1 dB of S11 over every candidate at tt, as
+the design run prints them. The chosen point has the lowest worst-case NF of
+the 18 candidates with S11 at most -10 dB at the three corners and S21 at least
+12.5 dB at slow_hot. Lg of 7.29 nH, Cblk of 5.83 pF and Csh of 287 fF place it.
+The core with the bias code draws 4.7% less current at its default code than
+the core before it, and the rerun chose the same circle and gain level, with
+Lg 0.06 nH larger.
 
 The chart shows the base-plane circles at tt and the RFIN noise figure of
 every candidate from the cascade. The lowest RFIN noise figure over the whole
-source plane is 1.35 dB, which the input network's Q of 10 sets, but there S11
-at RFIN is only -5.9 dB. The chosen point reads 1.51 dB by the cascade.
+source plane is 1.36 dB, which the input network's Q of 10 sets, but there S11
+at RFIN is only -6.0 dB. The chosen point reads 1.52 dB by the cascade.
 
 .. image:: source_point.png
 
-The chosen point meets its own -10 dB S11 target only just, at 2.400 GHz at
-fast_cold. Its neighbours trade as follows (design run on the extracted core,
+The chosen point meets its own -10 dB S11 target with 0.2 dB to spare, at
+2.400 GHz at fast_cold. Its neighbours trade as follows (design run on the extracted core,
 NF and S11 worst over tt, slow_hot and fast_cold):
 
 .. list-table::
@@ -229,34 +232,34 @@ NF and S11 worst over tt, slow_hot and fast_cold):
      - S21 at slow_hot
      - Against the rule
    * - chosen, NFmin + 0.01 dB circle
-     - 7.22 nH
+     - 7.29 nH
      - 1.92 dB
-     - -10.0 dB
-     - 12.75 dB
+     - -10.2 dB
+     - 12.79 dB
      - meets
    * - same circle, one step up in gain
-     - 7.42 nH
-     - 1.93 dB
-     - -9.9 dB
-     - 12.82 dB
+     - 7.47 nH
+     - 1.94 dB
+     - -10.0 dB
+     - 12.85 dB
      - misses S11 at fast_cold
    * - same circle, one step down in gain
-     - 7.16 nH
-     - 1.92 dB
-     - -10.7 dB
-     - 12.66 dB
+     - 7.24 nH
+     - 1.93 dB
+     - -10.8 dB
+     - 12.71 dB
      - meets
    * - NFmin + 0.02 dB circle, nearest point
-     - 6.85 nH
-     - 1.87 dB
-     - -8.9 dB
-     - 12.75 dB
+     - 6.90 nH
+     - 1.88 dB
+     - -9.0 dB
+     - 12.79 dB
      - misses S11 at fast_cold
    * - lowest NF of all candidates
-     - 5.18 nH
+     - 5.25 nH
      - 1.76 dB
-     - -6.4 dB
-     - 12.33 dB
+     - -6.5 dB
+     - 12.37 dB
      - misses S11 and S21
 
 The design run's own figures are in its output (``make design``), which
