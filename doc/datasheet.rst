@@ -41,6 +41,11 @@ Pins
    * - IREF
      - in
      - reference current sunk into the IP, at most 1 uA while PD is high
+   * - T2, T1, T0
+     - in
+     - bias code, binary, 4 (100) is the default and higher codes carry more
+       current, CMOS levels to VCC, driven by cahow_ctrl, changes only while
+       PD is high
    * - IN, E, C, VT
      - inductor pins
      - Lg from RFIN to IN, Le from E to GND, Ld from C to VT
@@ -53,20 +58,20 @@ unless it says that it comes from the model or the schematic. VCC is fed
 through the nominal chip supply network (1 nH, 0.3 ohm, 20 pF at the pin) and
 IREF from a PMOS mirror. Three runs made the figures:
 
-* The datasheet run, ``make datasheet`` at commit bd7ce4a, ran the sparam,
+* The datasheet run, ``make datasheet`` at commit ea137f3, ran the sparam,
   noise, bias, p1db, function, iip3, wake and model benches at tt, slow_hot,
-  fast_cold and slow_cold. The wake bench was run again at commit 2aaa88b,
-  whose bench drives PD and PRE straight from the logic's bridge instead of
-  through the kit's buffers, so that every netlist of the run is extracted.
-  ``doc/make_plots.py`` drew the plots and wrote the tables below from it at
-  commit e333c67. No circuit changed between those commits. A figure in those
-  tables is given at every corner, including the rows that the specification
-  sets at tt alone.
+  fast_cold and slow_cold, at the default code and at the codes that the
+  rows name. ``doc/make_plots.py`` drew the plots and wrote the tables below
+  from it. A figure in those tables is given at every corner, including the
+  rows that the specification sets at tt alone.
+* The modes run, ``make modes``, ran the sparam, noise, bias and p1db benches
+  at every code and corner, iip3 and the model bench at every code at tt
+  (doc/modes.rst, which names its commit).
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
   at commit 66195ad, gave the supply-network and inductor ranges, the
   figures at the ends of the IREF tolerance and the slope of the IIP3 fit.
-* The mismatch run, ``make mismatch``, gave 300 fixed-seed samples of the
-  bias at tt.
+* The mismatch run, ``make mismatch`` at commit c7d6a40, gave 300
+  fixed-seed samples of the bias at tt at the default code.
 
 You can rerun one bench with
 ``signoff sim signoff/cahow.toml BENCH --corner CORNER``.
@@ -85,8 +90,8 @@ Operating conditions
      - -20 to 85 C
    * - IREF
      - 200 uA, tolerance 5%, sunk into the IP, at least 0.2 V below VCC
-   * - PD and PRE
-     - CMOS levels to VCC, driven by cahow_ctrl
+   * - PD, PRE, T2, T1 and T0
+     - CMOS levels to VCC, driven by cahow_ctrl at all times
    * - clk of cahow_ctrl
      - 32 MHz, needed to wake and to raise rdy, may stop at any time
    * - Source and load
@@ -94,7 +99,7 @@ Operating conditions
    * - Chip supply network ahead of VCC
      - up to 2 nH with 0.3 ohm, and 0 to 100 pF at the pin
    * - Inductors (off-core)
-     - Lg 7.2 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of at least 10 at
+     - Lg 7.3 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of at least 10 at
        2.44 GHz and a DC resistance from a tenth to a half of its 2.44 GHz
        loss
 
@@ -112,13 +117,24 @@ These limits hold for the whole supply, temperature and IREF range.
   The kit gives vce_max as a card value, and the core was not judged for
   lifetime under larger swings.
 * Keep VCC - V(IREF) at least 0.2 V for the mirror that feeds IREF. The IP
-  leaves 0.212 V at slow_cold (datasheet run).
+  leaves 0.2107 V at slow_cold at the default code and 0.2023 V at code 7
+  (datasheet run). At code 7 with IREF at 210 uA it leaves 0.1996 V at
+  slow_cold (design review, finding B1), so at 1.08 V and -20 C use code 7
+  only with IREF at 205 uA or less, or use code 6 (0.2028 V at 210 uA).
 * Supply cahow_ctrl from the VCC rail. PD is high for off, so a logic
   without supply leaves PD low and the amplifier running, and a PD high level
   below VCC lets the feed switch leak from IREF (0.59 to 15 uA at VCC - 0.3 V
   in the design review's scratch runs on the schematic).
 * Drive PD and PRE at all times, as cahow_ctrl does. With PRE left open at
   half of VCC the precharge inverter draws up to 25 uA from VCC (same runs).
+* Drive T2, T1 and T0 at all times at CMOS levels of VCC, as cahow_ctrl does
+  from reset. A T pin at half of VCC turns both steering switches of its
+  units on, so VCC feeds IREF: 29 uA at VCC with PD high at tt (75 uA at
+  fast_cold), and 9.5 mA in Q1 with PD low at tt (design review, finding B3).
+* Codes 6 and 7 are linearity modes and may exceed the 3.6 mW of the
+  specification: code 7 draws 3.34 mW at tt and 3.53 mW at fast_cold
+  (datasheet run), and up to 3.68 mW in 20 mismatch samples at tt (sign-off
+  run, row supply_power_code7_mismatch).
 * Keep clk running until rdy rises, or drop en if it stops. A clock that stops
   during the precharge leaves pre high, rdy low and Q1 with up to 21% more
   current than settled (same runs).
@@ -126,7 +142,7 @@ These limits hold for the whole supply, temperature and IREF range.
   lower Q raises the noise figure, and Le's DC resistance sets the mirror
   ratio together with RE2.
 * The core has no ESD protection of its own. The pad ring must protect RFIN,
-  RFOUT, PD, PRE and IREF.
+  RFOUT, PD, PRE, T2, T1, T0 and IREF.
 
 Power-down and wake-up
 ----------------------
@@ -157,16 +173,17 @@ and a -40 dBm tone, and cahow_ctrl compiled by Icarus and run in ngspice
 through d_cosim, with clk at 32 MHz and en rising 8.2 cycles after a clock
 edge. After the wake en falls, and clk stops one cycle later. The plot shows
 the slowest corner, slow_cold, where the tone is within 0.5 dB of its settled
-level 135.7 ns after pd falls, and rdy follows 51.8 ns later (datasheet run,
-table `Wake-up per corner`). At that moment Q1's current at slow_cold is 93.0%
-of its settled value, and at the other corners 99.9 to 100.0% (wake bench,
-datasheet run). The gain follows the current only weakly through the emitter
-degeneration, so the tone is settled well before the current is. The VCC
-current never rises above its settled value by more than 1.2%.
+level 122.1 ns after pd falls at the default code, and rdy follows 65.4 ns
+later (datasheet run, table `Wake-up per corner`). At that moment Q1's current
+at slow_cold is 95.8% of its settled value, and at the other corners 100.0 to
+100.1% (wake bench, datasheet run). The gain follows the current only weakly
+through the emitter degeneration, so the tone is settled well before the
+current is. During the precharge the VCC current peaks at 1.27 times its
+settled value at fast_cold and at most 1.01 times at the other corners.
 
 .. image:: plots/wake.png
 
-With pd high the IREF pin draws at most 0.52 nA, the VCC pin at most 0.25 nA,
+With pd high the IREF pin draws at most 0.69 nA, the VCC pin at most 0.82 nA,
 and Q1 and Q2 together at most 0.21 pA, at every corner (datasheet run, table
 `Off state per corner`, where the last figure rounds to zero). PRE high while PD is high opens
 no path either, because PD cuts the bypass too.
@@ -177,14 +194,14 @@ Bias
 Q1's collector current and the supply power come from the bias bench, a
 transient from a supply ramp (datasheet run, table `Bias per corner`). The
 supply power includes IREF. The specification sets it at tt only, where it is
-2.87 mW. The other corners also move VCC, so the supply power is 2.49 mW at
-slow_hot and 2.50 mW at slow_cold (1.08 V) and 3.26 mW at fast_cold
-(1.32 V).
+2.79 mW at the default code. The other corners also move VCC, so the supply
+power is 2.61 mW at slow_hot and 2.58 mW at slow_cold (1.08 V) and 2.97 mW at
+fast_cold (1.32 V).
 
-At the ends of the IREF tolerance the supply power at tt is at most 3.01 mW
+At the ends of the IREF tolerance the supply power at tt is at most 2.95 mW
 (210 uA). With the inductors' DC resistance at a tenth of their loss it is
-2.93 mW, because the mirror ratio rises to 11.25 when Le's resistance falls
-below the nominal that RE2 follows (sign-off run).
+2.85 mW, because Q1 carries more when Le's resistance falls below the nominal
+that RE2 follows (datasheet run).
 
 Over 300 fixed-seed mismatch samples of the bias at tt (mismatch run), the
 supply power has a mean of 2.87 mW and a sigma of 0.127 mW, so the mean plus
@@ -292,7 +309,7 @@ curves are the model's law at the parameters fitted at the same corner.
 
 IIP3 comes from two tones at 2.44 and 2.45 GHz at three levels, -36, -31 and
 -26 dBm a tone, fitted on the 3:1 part of the IM3 curve. At tt the IM3 slope
-over the three levels is 3.018 (sign-off run), and IIP3 is -1.3 dBm. The table
+over the three levels is 3.006 (datasheet run), and IIP3 is -1.5 dBm. The table
 gives IIP3 at the other corners too, but only the slope at tt is held to 2.7 to
 3.3, so read the other corners as estimates.
 
@@ -304,49 +321,53 @@ Generated tables
 Model
 -----
 
-model/cahow_lna.sv is a complex-baseband SystemVerilog model for chip
-simulation. Its waves are complex envelopes in peak volts on 50 ohm, so a wave
-of amplitude a carries a^2/100 W. On each rising edge of clk it adds the input
-noise of NF_DB over SAMPLE_RATE_HZ, compresses the amplitude by a cubic law
-a(1 - C3 a^2) that holds its peak above a = 1/sqrt(3 C3), and applies the gain
-and phase. en low gives zero output, and an unknown en gives NaN. The model
-still has the enable input of the amplifier before its power-down, so drive en
-with the inverse of cahow_ctrl's pd. It has no wake-up time, and the model of
-the whole IP with cahow_ctrl beside it is not built yet (signoff/pending, key
-ip-model).
+model/cahow_ip.sv models the whole IP for chip simulation: the real
+rtl/cahow_ctrl.sv beside model/cahow_lna.sv, a complex-baseband model of the
+amplifier, so the model's rdy is the logic's own. Waves are complex envelopes
+in peak volts on 50 ohm, so a wave of amplitude a carries a^2/100 W. On each
+rising edge of sample_clk the amplifier model adds the input noise of its NF
+over SAMPLE_RATE_HZ, compresses the amplitude by a cubic law a(1 - C3 a^2)
+that holds its peak above a = 1/sqrt(3 C3), and applies the gain and phase.
+
+Its output is zero while pd is high, and from pd falling until the fitted wake
+time of the code, then it follows the law. The code is the one on t when pd
+falls, and its figures come from model/cahow_lna_codes.svh, which
+``make modes`` generates from the model bench at every code at tt. A change of
+t while pd is low keeps the figures of the wake and is reported as an error,
+because the pins forbid it. An unknown pd, or an unknown t when pd falls,
+gives NaN.
 
 .. list-table::
    :header-rows: 1
 
    * - Port or parameter
      - Description
-   * - clk
+   * - clk, rst_n, en, trim, rdy
+     - as cahow_ctrl's ports
+   * - sample_clk
      - sample clock, output registered on its rising edge
-   * - en
-     - high amplifies, the inverse of PD
    * - rfin_i, rfin_q
      - input wave, real and imaginary parts, peak V on 50 ohm
    * - rfout_i, rfout_q
      - output wave, real and imaginary parts, peak V on 50 ohm
-   * - GAIN_DB, PHASE_DEG
-     - S21 at 2.44 GHz
-   * - NF_DB
-     - noise figure at 2.44 GHz
-   * - C3
-     - cubic coefficient, in 1/V2
+   * - GAIN_DB, PHASE_DEG, NF_DB, C3, WAKE_NS
+     - the default code's figures at another corner, in place of the table's
+       tt figures. With any of them set, a wake at another code gives NaN,
+       because the table holds tt only.
    * - SAMPLE_RATE_HZ
-     - rate of clk, 200 MHz by default, which sets the noise bandwidth
+     - rate of sample_clk, 200 MHz by default, which sets the noise bandwidth
    * - SEED
      - seed of the noise
 
-Take the parameters of your corner from the table `Model parameters per corner`. The model
-bench fits them to the extracted core at each corner: S21 and NF from
-small-signal decks at 2.44 GHz, and C3 from the stepped levels below 1 dB of
-compression. It then runs the model in Icarus at the transistors' input 1 dB
-point, and the output power there is within 0.04 to 0.32 dB of the
-transistors (table `Model error per corner`). The law is fitted below the 1 dB point and holds
+For the default code at another corner, take the parameters from the table
+`Model parameters per corner`. The model bench fits them to the extracted core
+at each corner: S21 and NF from small-signal decks at 2.44 GHz, C3 from the
+stepped levels below 1 dB of compression, and the wake time from a deck in
+which PD falls with two cycles of precharge. It then runs the model in Icarus
+at the transistors' input 1 dB point, and the output power there is within
+0.04 to 0.35 dB of the transistors (table `Model error per corner`). The law is fitted below the 1 dB point and holds
 its peak beyond it, so above about 3 dB of compression the model's output
-power falls below the transistors' by up to 3.7 dB at slow_hot (plot above). Do
+power falls below the transistors' by up to 3.5 dB at slow_hot (plot above). Do
 not use the model for blocking or saturation studies beyond that point. It has
 no frequency response, no reverse transmission and no supply dependence.
 
@@ -355,10 +376,10 @@ Supply network
 
 The stability and gain rows hold over the chip's supply network ahead of VCC:
 0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin (sparam
-bench, every corner, sign-off run). Over that sweep the least K is 1.091
-(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.978 and the least S21
-12.75 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
--13.8 dBm at slow_hot (p1db bench, sign-off run).
+bench, every corner, datasheet run). Over that sweep the least K is 1.092
+(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.979 and the least S21
+12.79 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
+-13.6 dBm at slow_hot (p1db bench, datasheet run).
 
 The bypass is 50 pF so that a 100 pF pin behind 2 nH cannot ring against it
 with more than about 14 ohm at VT (schematic estimate). A smaller bypass buys
@@ -374,9 +395,11 @@ Inductors
 
 The inductors bench reads each model in place at 2.44 GHz: Q is 10.00 for Lg,
 Le and Ld, and the DC resistances are 2.77, 0.77 and 1.38 ohm at the nominal
-quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so the ratio is
-11.00 at tt. Over a tenth to a half of the loss, the ratio at tt moves from
-11.25 to 10.61, and every bias row still holds (sign-off run).
+quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so Q1 and Q2
+carry 11 to 1 at every code. At the default code the ratio of Q1's current to
+IREF is 10.47 at tt, because the code units take their share of IREF. Over a
+tenth to a half of the loss, that ratio at tt moves from 10.70 to 10.11, and
+every bias row still holds (datasheet run).
 
 Area
 ----

@@ -6,9 +6,10 @@
 // defaults), which is 3 + PRE_CYCLES + WAKE_CYCLES to 4 + PRE_CYCLES + WAKE_CYCLES cycles after
 // en, depending on en's phase. The edges are two in the synchroniser, ARM, pd low, then the counts.
 module cahow_ctrl #(
-  // Set from the wake bench's slowest corner, slow_cold on the extracted core, where the tone
-  // settles 135.7 ns after pd falls. Six cycles (187.5 ns) leave 51.8 ns, five would leave
-  // 20.6 ns, under one cycle of margin.
+  // Set from the wake bench's slowest case, slow_cold at bias code 0 on the extracted core,
+  // where the tone settles 130.7 ns after pd falls (122.1 ns at the default code, datasheet run
+  // at ea137f3). Six cycles (187.5 ns) leave 56.8 ns, five would leave 25.5 ns, under one cycle
+  // of margin.
   parameter int PRE_CYCLES = 2,
   parameter int WAKE_CYCLES = 4
 ) (
