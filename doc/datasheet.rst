@@ -209,6 +209,121 @@ supply power has a mean of 2.87 mW and a sigma of 0.127 mW, so the mean plus
 mean of 11.03 and a sigma of 0.53. The kit gives every npn13G2 instance a 10%
 area sigma, which the two-unit replica averages only in part.
 
+Bias code
+---------
+
+The bias code T2..T0 sets Q1's current in eight steps. Seven equal npn13G2
+units share Q2's base, each with a 4.9 kohm rppd ballast, so that each carries
+about 11 uA at tt. A PMOS switch pair steers each group's collectors either to
+IREF, where the unit takes its share of IREF from the replica, or to VCC,
+where it does not. T0 steers one unit, T1 two and T2 four, and code c counts
+7 - c units at IREF, so a higher code leaves more of IREF to Q2 and gives Q1
+more current. The gain is not trimmed and follows the bias. Code 4 (100) is
+the default and the signed-off design, and cahow_ctrl loads it from reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - I(Q1) at tt, mA
+     - 1.614
+     - 1.723
+     - 1.838
+     - 1.959
+     - 2.086
+     - 2.218
+     - 2.357
+     - 2.502
+   * - Step to the next code, tt
+     - 6.75%
+     - 6.67%
+     - 6.58%
+     - 6.48%
+     - 6.37%
+     - 6.26%
+     - 6.14%
+     -
+   * - VCC - V(IREF) at slow_cold, V
+     - 0.221
+     - 0.219
+     - 0.216
+     - 0.213
+     - 0.211
+     - 0.208
+     - 0.205
+     - 0.202
+
+Each step is measured against the lower code's current, on one instance and
+one mismatch sample, by rerunning the power-up at the next code. Over the four
+corners the steps lie between 5.07% (slow_cold, code 6) and 6.82% (slow_hot,
+code 0), and the default current stays within -3.7% (fast_cold, 2.009 mA) and
++4.2% (slow_hot, 2.172 mA) of its tt figure (datasheet run). In 20 mismatch
+samples at tt every step stays above 5.08% (sign-off run), so the code is
+monotonic. The default current of 2.086 mA at tt meets its row of 2.0 to
+2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 0.7%.
+
+Modes
+~~~~~
+
+MODES_TEXT
+
+Production trim
+~~~~~~~~~~~~~~~
+
+The same steps trim out the chip's IREF error. Q1 carries a fixed multiple of
+IREF at each code, so measure the chip's reference current at test (or Q1's
+current through the VCC pin at code 4, against 2.086 mA at tt) and program the
+code that brings Q1's current nearest to the default:
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF error
+     - Code
+   * - below -14.1%
+     - 7
+   * - -14.1 to -8.8%
+     - 6
+   * - -8.8 to -3.0%
+     - 5
+   * - -3.0 to +3.2%
+     - 4
+   * - +3.2 to +9.9%
+     - 3
+   * - +9.9 to +17.2%
+     - 2
+   * - +17.2 to +25.1%
+     - 1
+   * - above +25.1%
+     - 0
+
+The bounds lie halfway between the codes' currents on a log scale, from the
+tt currents of the datasheet run, so the trimmed current is within about 3.2%
+of the default's over an IREF error of -20 to +29%. A trim to code 6 or 7 at
+an IREF error above zero is not possible by this table, so the headroom limit
+at code 7 and 210 uA does not arise from trimming. The trim does not remove
+the process's own spread of -3.7 to +4.2% at the default code.
+
+Wake at other codes
+~~~~~~~~~~~~~~~~~~~
+
+The code is loaded from trim one clock edge before pd falls, so the analog
+wakes at the code that the logic reads. The wake bench runs the IP at codes 0
+and 7 at every corner. rdy still follows the settled tone by at least 56.8 ns
+(slow_cold, code 0) and 71.5 ns at code 7, against 65.4 ns at the default code,
+so WAKE_CYCLES covers every code. The VCC current's peak during the precharge
+grows at the lower codes, because the code units load Q2's base, which then
+lags Q1's: 1.45 times its settled value at fast_cold at code 0, 1.27 at code 4
+and 1.18 at code 7, against 1.5 in the row (datasheet run).
+
 Source point
 ------------
 
