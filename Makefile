@@ -96,17 +96,19 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 MODES_SWEEP := $(subst $(space),$(comma),$(MODES_CODES))
-# ngspice runs at once, one thread each
-MODES_JOBS ?= 6
+# ngspice runs at once in each code's signoff sim, one thread each; the eight codes run side by side
+MODES_JOBS ?= 1
+# model runs at once, the eight codes at tt
+MODES_MODEL_JOBS ?= 8
 # SCHEMATIC=1 runs the schematics in place of the extracted core
 SCHEMATIC ?=
 MODES_NETLIST := $(if $(SCHEMATIC),--schematic)
 
-# run signoff sim into $(1), logging its output to $(1).log and its status to $(1).status
+# run signoff sim into $(1) with $(3) runs at once, logging its output to $(1).log and its status to $(1).status
 # A missed row is a result (status 1). Any other status, no verdict at all, or a row that was
 # not measured stops make.
 define modes_sim
-{ $(SIGNOFF) sim $(MODES_CONFIG) $(2) --samples 0 -j $(MODES_JOBS) $(MODES_NETLIST) --out $(1) 2>&1; \
+{ $(SIGNOFF) sim $(MODES_CONFIG) $(2) --samples 0 -j $(3) $(MODES_NETLIST) --out $(1) 2>&1; \
   echo $$? > $(1).status; } | tee $(1).log; \
 case "$$(cat $(1).status)" in 0|1) ;; *) false ;; esac && grep -q '^row ' $(1).log \
   && ! grep -q '^row [^ ]*, not measured' $(1).log \
@@ -121,14 +123,20 @@ modes: deps $(if $(SCHEMATIC),,layout)
 	  echo "config $(MODES_CONFIG)"; \
 	  echo "schematic $(if $(SCHEMATIC),yes,no)"; } > build/modes/run.txt
 	@cat build/modes/run.txt
-	@for code in $(MODES_CODES); do \
-	  for bench in $(MODES_BENCHES); do \
-	    echo "== $$bench at code $$code"; \
-	    $(call modes_sim,build/modes/$$bench/code_$$code,$$bench --at code=$$code); \
+	@for bench in $(MODES_BENCHES); do \
+	  echo "== $$bench at codes $(MODES_CODES), one signoff sim a code at once"; \
+	  for code in $(MODES_CODES); do \
+	    ( $(call modes_sim,build/modes/$$bench/code_$$code,$$bench --at code=$$code,$(MODES_JOBS)) ) \
+	      > build/modes/$$bench/code_$$code.out 2>&1 || touch build/modes/$$bench/code_$$code.failed & \
+	  done; \
+	  wait; \
+	  for code in $(MODES_CODES); do \
+	    tail -n 3 build/modes/$$bench/code_$$code.out; \
+	    if [ -e build/modes/$$bench/code_$$code.failed ]; then echo "== $$bench at code $$code failed"; exit 1; fi; \
 	  done; \
 	done
 	@echo "== model at tt, codes $(MODES_CODES)"; \
-	$(call modes_sim,build/modes/model,model --corner tt --at code=$(MODES_SWEEP))
+	$(call modes_sim,build/modes/model,model --corner tt --at code=$(MODES_SWEEP),$(MODES_MODEL_JOBS))
 	$(PYTHON) -m measure.model_codes build/modes/model
 	$(PYTHON) doc/make_modes.py build/modes
 
