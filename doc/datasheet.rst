@@ -203,11 +203,14 @@ At the ends of the IREF tolerance the supply power at tt is at most 2.95 mW
 2.85 mW, because Q1 carries more when Le's resistance falls below the nominal
 that RE2 follows (datasheet run).
 
-Over 300 fixed-seed mismatch samples of the bias at tt (mismatch run), the
-supply power has a mean of 2.87 mW and a sigma of 0.127 mW, so the mean plus
-2.5 sigma is 3.19 mW, and the largest sample is 3.29 mW. The mirror ratio has a
-mean of 11.03 and a sigma of 0.53. The kit gives every npn13G2 instance a 10%
-area sigma, which the two-unit replica averages only in part.
+Over 300 fixed-seed mismatch samples of the bias at tt at the default code
+(mismatch run), the supply power has a mean of 2.81 mW and a sigma of
+0.118 mW, so the mean plus 2.5 sigma is 3.10 mW, and the largest sample is
+3.13 mW. The ratio of Q1's current to IREF has a mean of 10.54 and a sigma of
+0.49. The kit gives every npn13G2 instance a 10% area sigma, which the
+two-unit replica averages only in part. The step from code 4 to 5 has a mean
+of 6.36% and a sigma of 0.25% over the same samples, and its least sample is
+5.60%.
 
 Bias code
 ---------
