@@ -276,7 +276,52 @@ monotonic. The default current of 2.086 mA at tt meets its row of 2.0 to
 Modes
 ~~~~~
 
-MODES_TEXT
+The modes run (``make modes`` at commit d3e521f, doc/modes.rst) ran the
+sparam, noise, bias and p1db benches at every code and corner and iip3 at
+every code at tt, on the extracted core. At tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Supply power
+     - S21
+     - NF
+     - Input P1dB
+     - IIP3
+   * - 0 (low power)
+     - 2.17 mW
+     - 13.22 dB
+     - 1.58 dB
+     - -8.5 dBm
+     - -1.3 dBm
+   * - 4 (default)
+     - 2.79 mW
+     - 13.52 dB
+     - 1.55 dB
+     - -9.3 dBm
+     - -1.5 dBm
+   * - 7 (linearity)
+     - 3.34 mW
+     - 13.69 dB
+     - 1.54 dB
+     - -9.2 dBm
+     - -0.6 dBm
+
+Every locked row of those benches holds at every code and at every corner, so
+the low-power mode is code 0, with 2.17 mW at tt, 22% less than the default.
+Its worst corner is slow_hot, with S21 of 12.41 dB, NF of 1.95 dB and an input
+1 dB point of -14.8 dBm. At tt the input 1 dB point stays within -8.5 to
+-9.3 dBm over the codes, while IIP3 gains about 0.9 dB from code 4 to code 7. The function bench, the wake bench and the mismatch rows were not run
+at every code in the modes run. The wake rows hold at codes 0 and 7 in the
+sign-off run.
+
+.. image:: plots/modes.png
+
+The model's figures for every code come from the same run, at tt. Its output
+at each code's own input 1 dB point is within 0.22 to 0.48 dB of the
+transistors', except at code 1, where it is 0.62 dB off, above the 0.5 dB that
+the model_p1db row allows at the default code.
 
 Production trim
 ~~~~~~~~~~~~~~~
