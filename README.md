@@ -141,6 +141,10 @@ To compile cahow_ctrl for the wake bench's d_cosim instance into build/rtl, and 
     make rtl
     python3 -m measure.ctrl_sim
 
+To run the self-checking testbench of the IP model (model/cahow_ip.sv, the real cahow_ctrl beside the amplifier model) in Icarus:
+
+    make model
+
 To simulate the typical corner and rerun the source-point selection on the extracted core, which redraws and extracts the core first and writes doc/source_point.png:
 
     make sim
@@ -151,7 +155,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
 One whole run of `.ci/run` on a clean clone at commit 66195ad took 483 s on 8 cores: the model's Icarus testbench (11 of 11 checks), 32 s of pytest (270 tests), 429 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF PASS with 44 of 44 spec items and its three planted faults caught (feed_switch_gate_grounded at 128 to 208 uA of IREF with PD high, replica_one_unit at 4.23 mW of supply power, ctrl_sync_power_down at 29 failing testbench cases), and 16 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. signoff/pending held the four rows of the parts not built yet. `signoff run --release` was not run at this commit.
 
-`make mismatch` runs 300 mismatch samples of the bias, and `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (11 minutes with seven ngspice runs at once on 8 cores at commit bd7ce4a). All three run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias at the default code (15 minutes with two ngspice runs at once at commit c7d6a40), `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (31 minutes with four ngspice runs at once at commit ea137f3, beside other runs). `make modes` runs the sparam, noise, bias and p1db benches at every bias code and corner, iip3 and the model bench at every code at tt, on a configuration of the locked rows alone (benches/modes.toml), and generates doc/modes.rst, doc/plots/modes.png and model/cahow_lna_codes.svh from them (22 minutes on 8 cores at commit d3e521f). All four run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
