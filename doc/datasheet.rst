@@ -68,8 +68,9 @@ IREF from a PMOS mirror. Three runs made the figures:
   at every code and corner, iip3 and the model bench at every code at tt
   (doc/modes.rst, which names its commit).
 * The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
-  at commit 66195ad, gave the supply-network and inductor ranges, the
-  figures at the ends of the IREF tolerance and the slope of the IIP3 fit.
+  at commit b85db00, gave the mismatch figures of the bias code, the code-7
+  headroom at the ends of the IREF tolerance and the control logic's
+  testbench counts. No circuit changed between ea137f3 and b85db00.
 * The mismatch run, ``make mismatch`` at commit c7d6a40, gave 300
   fixed-seed samples of the bias at tt at the default code.
 
@@ -133,7 +134,7 @@ These limits hold for the whole supply, temperature and IREF range.
   fast_cold), and 9.5 mA in Q1 with PD low at tt (design review, finding B3).
 * Codes 6 and 7 are linearity modes and may exceed the 3.6 mW of the
   specification: code 7 draws 3.34 mW at tt and 3.53 mW at fast_cold
-  (datasheet run), and up to 3.68 mW in 20 mismatch samples at tt (sign-off
+  (datasheet run), and up to 3.70 mW in 20 mismatch samples at tt (sign-off
   run, row supply_power_code7_mismatch).
 * Keep clk running until rdy rises, or drop en if it stops. A clock that stops
   during the precharge leaves pre high, rdy low and Q1 with up to 21% more
@@ -269,7 +270,7 @@ one mismatch sample, by rerunning the power-up at the next code. Over the four
 corners the steps lie between 5.07% (slow_cold, code 6) and 6.82% (slow_hot,
 code 0), and the default current stays within -3.7% (fast_cold, 2.009 mA) and
 +4.2% (slow_hot, 2.172 mA) of its tt figure (datasheet run). In 20 mismatch
-samples at tt every step stays above 5.08% (sign-off run), so the code is
+samples at tt every step stays above 5.13% (sign-off run), so the code is
 monotonic. The default current of 2.086 mA at tt meets its row of 2.0 to
 2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 0.7%.
 
@@ -567,12 +568,16 @@ every bias row still holds (datasheet run).
 Area
 ----
 
-The core is 226.7 um wide and 311.8 um high, 70,681 um2, and the bypass's
+The core is 226.7 um wide and 311.5 um high, 70,617 um2, and the bypass's
 seven 7.15 pF units take about 33,000 um2 of it (the drawn core at commit
-66195ad). The power-down devices fit inside the outline that the core had
-without them. The core passes the kit's DRC with no error and matches LVS (``signoff run
-signoff/cahow_core.toml`` in the whole CI run at commit 66195ad). Every N+ area
-lies within 4.2 um of a substrate tie, and no wide-metal gap is under its rule
+b85db00). The power-down devices and the bias code fit inside the outline
+that the core had without them: the code's seven units sit in a matched row
+of their own, centred under the replica Q2 in Q1's pitch and orientation and
+ordered T2 T2 T1 T0 T1 T2 T2, so that each group's centroid lies under Q2,
+with each ballast below its unit. The core passes the kit's DRC with no error
+and matches LVS (``signoff run signoff/cahow_core.toml`` in the whole CI run
+at commit b85db00). Every N+ area lies within 4.15 um of a substrate tie, and
+no wide-metal gap is under its rule
 (``layout/rules.py``, same run).
 
 .. image:: cahow_core.png

@@ -327,7 +327,7 @@ runs are those of that step.
        (extracted). The step is taken on one instance and one mismatch
        sample by rerunning the power-up at the next code.
      - Rows ``trim_step`` at every corner and ``trim_step_mismatch`` with 20
-       samples at tt (least step 5.08%). The planted fault
+       samples at tt (least step 5.13% in the sign-off run at b85db00). The planted fault
        ``bias_code_unit_missing`` drops one of T2's units, and the step from
        code 3 to 4 falls to 0%.
 
@@ -456,7 +456,8 @@ the wake. Every figure is from the extracted core unless it says otherwise.
      - None in the circuit. The default code keeps its rows, and the code
        range follows from a default of at least 2.0 mA with three steps of
        4 to 8% above it. The datasheet gives code 7's power with mismatch.
-     - Row ``supply_power_code7_mismatch`` (reported), 20 samples at tt.
+     - Row ``supply_power_code7_mismatch`` (reported), 20 samples at tt: 3.06
+       to 3.70 mW in the sign-off run at b85db00.
    * - B3
      - T pins at half of VCC turn both steering switches on, so VCC feeds
        IREF: 29 uA at VCC with PD high (75 uA at fast_cold), and 9.5 mA in Q1
