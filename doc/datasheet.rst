@@ -272,7 +272,10 @@ code 0), and the default current stays within -3.7% (fast_cold, 2.009 mA) and
 +4.2% (slow_hot, 2.172 mA) of its tt figure (datasheet run). In 20 mismatch
 samples at tt every step stays above 5.13% (sign-off run), so the code is
 monotonic. The default current of 2.086 mA at tt meets its row of 2.0 to
-2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 0.7%.
+2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 0.7%. At the
+crossings of the specification's ranges outside the sign-off corners
+(doc/crossings.rst) the default current moves by -8.7% (fast_hot_low) to
++7.4% (slow_cold_high), and the steps at fast_hot_low reach 8.2%.
 
 Modes
 ~~~~~
