@@ -147,7 +147,7 @@ slow_cold_high with 210 uA, and at 3.33 mW there with the inductors' DC
 resistance at a tenth of their loss. IREF headroom stays at 0.34 V or more at
 every code and both ends of the IREF tolerance.
 
-Every locked row holds at every crossing. Three rows of the bias code, which
+Every locked row of the three benches holds at every crossing. Three rows of the bias code, which
 the project sets for the sign-off corners, are missed at the crossings:
 
 * The default current moves from -8.7% (fast_hot_low, 1.904 mA) to +7.4%
