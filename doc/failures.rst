@@ -276,3 +276,22 @@ Model bench deaf to the code
    ``at`` values only as environment variables, and the deck's own line won.
    Fix: the bench rewrites the copied decks' ``.param code`` line from
    SIGNOFF_CODE, and each run folder records the code that it ran.
+
+IREF headroom at code 7 under 0.2 V
+   At slow_cold with every code unit released (code 7) and IREF at 210 uA,
+   VCC - V(IREF) is 0.1996 V on the extracted core (sign-off run at b85db00,
+   row ``iref_headroom_code_iref``). Cause: the seven units' base current runs
+   through RB2 and Q1's larger base current at code 7 through Msw, which
+   together cost 9 mV against the core without the code. Fix: not built. Msw
+   at 30 um with ballasts of l = 20u gave 0.2003 V on the schematic
+   (doc/attempts/iref_headroom_code7.rst). The row stands in the pending list.
+
+Wake surge grown by the code's units
+   With the bias code in place the VCC current during the precharge peaked at
+   1.27 times its settled value at fast_cold at the default code and 1.45 at
+   code 0, against 1.012 before the code (wake bench, extracted core, rows
+   ``wake_surge`` and ``wake_surge_code``). Cause: the seven units add base
+   capacitance on B2, which charges through RB2 and lags B during the
+   precharge, so Q1 runs ahead of the replica. Fix: none yet, the row's 1.5
+   holds at every code and corner. A Cff sized for the added capacitance
+   slowed the replica loop in a scratch run and was dropped.
