@@ -73,7 +73,7 @@ XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XQt0 C0 B2 U0 GND npn13G2 Nx=1  $ T0, one unit
 XRt0 U0 GND GND rppd w=1u l=19u  $ 4.9 kohm ballast
 XQt1a C1 B2 U1a GND npn13G2 Nx=1  $ T1, two units
-XRt1a U1a GND GND rppd w=1u l=19u
+XRt1a U1a GND GND rppd w=1u l=19u  $ every unit has the same ballast
 XQt1b C1 B2 U1b GND npn13G2 Nx=1
 XRt1b U1b GND GND rppd w=1u l=19u
 XQt2a C2 B2 U2a GND npn13G2 Nx=1  $ T2, four units
@@ -89,15 +89,15 @@ XRt2d U2d GND GND rppd w=1u l=19u
 * PMOS switches, because the collectors sit near V(IREF), 0.2 V under VCC, where an NMOS gate
 * at VCC has no overdrive. 2 um a unit keeps the drop near 20 mV at slow_cold with all seven counted.
 * Tk high releases its units to VCC, Tk low counts them at IREF.
-XMc0 C0 T0 IREF VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMv0 C0 T0B VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMc1 C1 T1 IREF VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc0 C0 T0 IREF VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one unit, 11 uA
+XMv0 C0 T0B VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ as wide as its Mc, so a released unit's collector stays as near VCC
+XMc1 C1 T1 IREF VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ two units, twice the width
 XMv1 C1 T1B VCC VCC sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMc2 C2 T2 IREF VCC sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMc2 C2 T2 IREF VCC sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ four units, four times the width
 XMv2 C2 T2B VCC VCC sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * code inverters
-XMp0 T0B T0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp0 T0B T0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static code, drives one gate, so near minimum as in the PRE inverter
 XMn0 T0B T0 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp1 T1B T1 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn1 T1B T1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
