@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sparam noise bias function p1db iip3 inductors wake
 
-.PHONY: all deps sim design layout rules plot model model-codes rtl test pytest signoff mismatch crossings modes datasheet clean
+.PHONY: all deps sim design layout rules plot model rtl test pytest signoff mismatch crossings modes datasheet clean
 
 all: test
 
@@ -43,15 +43,6 @@ model:
 	mkdir -p build/model
 	iverilog -g2012 -Wall -I model -s cahow_ip_tb -o build/model/cahow_ip_tb.vvp rtl/cahow_ctrl.sv model/cahow_lna.sv model/cahow_ip.sv model/cahow_ip_tb.sv
 	vvp -n build/model/cahow_ip_tb.vvp
-
-# fit the model at every bias code at tt and write model/cahow_lna_codes.svh, outside CI
-# MODEL_CODES_FLAGS=--schematic fits the schematic instead of the extracted core
-MODEL_CODES_RUN := build/modes/model
-MODEL_CODES_FLAGS ?=
-model-codes: deps layout
-	rm -rf $(MODEL_CODES_RUN)
-	$(SIGNOFF) sim signoff/cahow.toml model --corner tt --at code=0,1,2,3,4,5,6,7 $(MODEL_CODES_FLAGS) --samples 0 -j 2 --out $(MODEL_CODES_RUN)
-	$(PYTHON) -m measure.model_codes $(MODEL_CODES_RUN)
 
 # compile the control logic for the wake bench's d_cosim instance
 rtl: build/rtl/cahow_ctrl_wake.vvp
