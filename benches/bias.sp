@@ -21,6 +21,7 @@ Vpre pre 0 PWL(0 0 150n 0 151n {vdd} 212.5n {vdd} 213.5n 0 1550n 0 1551n {vdd})
 * bias code, the default unless a row sets it
 .param code=4
 Xcode t2 t1 t0 bias_code code={code} high={vdd}
+.csparam code={code}
 
 * feed the LNA from the chip's mirror at the pin, with ammeters at VCC and IREF
 Vsupply vcc vcc_pin 0
@@ -42,7 +43,6 @@ Xsupply2 vsource2 vcc2 0 chip_supply lsup={lsup} rsup=0.3 csup={csup}
 Iideal vcc2 iref2 PWL(0 0 10n 0 110n {iref})
 Vlow low 0 0
 Xideal rfin2 rfout2 vcc2 0 low low iref2 t2 t1 t0 cahow_lna dcrshare={dcrshare}
-.csparam code={code}
 Rs2 rfin2 0 50
 Rl2 rfout2 0 50
 

@@ -23,7 +23,7 @@ XRB2k n10 B2 GND rhigh w=1u l=3.5u
 * The capacitor across RB2 cancels the pole of RB2 (59 kohm) and Q2's base, so the replica
 * loop keeps one pole at BIAS. Without it the phase margin falls to 55 degrees and V(BIAS)
 * overshoots 13% after an IREF step at fast_cold.
-XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with the code's units on B2 the loop overshoots 7 to 9% at fast_cold
+XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with the code's units on B2 the loop overshoots 7.0% at fast_cold, 9.0% at code 7
 
 * replica, 2 of Q1's 22 units
 XQ2a IREF B2 E2 GND npn13G2 Nx=1  $ n = 22/2 = 11
@@ -48,9 +48,10 @@ XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * A strong one (w=5u) drove B towards V(IREF), which floats up to VCC while PD is high, and Q1
 * drew 11 to 14 times its current. This one only lowers the feed resistance, so B overshoots
 * by a few mV. The VCC current peaked at 1.012 times its settled value before the bias code;
-* the code's units load B2, which then lags B, and the peak is now 1.23 at code 4 and 1.39 at
-* code 0 (wake bench, fast_cold, extracted core). Its source is F, not IREF, so that Msw also cuts it: PRE high with
-* PD high would otherwise sink 33 to 102 uA from IREF into the clamped base.
+* the code's units load B2, which then lags B, and the peak is now 1.27 at code 4 and 1.45 at
+* code 0 (wake bench, fast_cold, extracted core, sign-off run at b85db00). Its source is F,
+* not IREF, so that Msw also cuts it: PRE high with PD high would otherwise sink 33 to 102 uA
+* from IREF into the clamped base.
 XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate, twice Mni for the PMOS mobility
 XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives only Mpre's gate, so near minimum
 XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
