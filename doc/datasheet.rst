@@ -224,6 +224,7 @@ where it does not. T0 steers one unit, T1 two and T2 four, and code c counts
 7 - c units at IREF, so a higher code leaves more of IREF to Q2 and gives Q1
 more current. The gain is not trimmed and follows the bias. Code 4 (100) is
 the default and the signed-off design, and cahow_ctrl loads it from reset.
+The table comes from the bias bench on the extracted core (datasheet run).
 
 .. list-table::
    :header-rows: 1

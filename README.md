@@ -119,7 +119,7 @@ One row is unmet: iref_headroom_code_iref, at code 7 with IREF at the top of its
 | GND | supply | ground and substrate |
 | PD | in | 1 turns Q1 and Q2 off and releases IREF, 0 amplifies, CMOS levels to VCC |
 | PRE | in | 1 during the precharge phase of a wake, which puts a weak bypass across RB, CMOS levels to VCC |
-| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner and code at 200 uA, so a PMOS mirror can feed it (at code 7 and 210 uA, 0.1996 V at slow_cold) |
+| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner and code at 200 uA, so a PMOS mirror can feed it (at code 7 and 210 uA, 0.1996 V at slow_cold on the extracted core, sign-off run at b85db00) |
 | T2, T1, T0 | in | bias code, binary, 4 (100) is the default, higher codes more current. CMOS levels to VCC, driven at all times. Changes only while PD is high |
 
 | cahow_ctrl | Direction | Description |
@@ -135,7 +135,7 @@ One row is unmet: iref_headroom_code_iref, at code 7 with IREF at the top of its
 
 Supply cahow_ctrl from the same rail as VCC. PD is high for off, so a logic without supply would leave the amplifier running, and a PD high level below VCC lets the feed switch leak.
 
-Q1 carries 2.09 mA at the default code and 200 uA at tt, 1.61 mA at code 0 and 2.50 mA at code 7. The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
+Q1 carries 2.09 mA at the default code and 200 uA at tt, 1.61 mA at code 0 and 2.50 mA at code 7 (extracted core, datasheet run at ea137f3). The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
 
 The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE, IREF, T2, T1 and T0. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
 
