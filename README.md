@@ -164,7 +164,7 @@ To pass the tests (the layout and its rules, pytest on the measurement, design a
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit b85db00 took 1172 s on 8 cores: the IP model's Icarus testbench (41 of 41 checks), 48 s of pytest (325 tests), 1102 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with 53 of 54 spec items met, the one unmet item on the pending list, and its four planted faults caught (feed_switch_gate_grounded at 128 to 208 uA of IREF with PD high, replica_one_unit at 4.03 mW of supply power, ctrl_sync_power_down at 29 failing testbench cases, bias_code_unit_missing at a step of -0.007% from code 3 to 4), and 15 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. A second whole run at commit 769bd73, after changes to documents, comments and the modes generator only, took 1185 s with the same verdicts and figures (325 tests in 59 s, 1102 s and 14 s for the two configurations). `signoff run --release` was run at neither commit.
+One whole run of `.ci/run` on a clean clone at commit b85db00 took 1172 s on 8 cores: the IP model's Icarus testbench (41 of 41 checks), 48 s of pytest (325 tests), 1102 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with 53 of 54 spec items met, the one unmet item on the pending list, and its four planted faults caught (feed_switch_gate_grounded at 128 to 208 uA of IREF with PD high, replica_one_unit at 4.03 mW of supply power, ctrl_sync_power_down at 29 failing testbench cases, bias_code_unit_missing at a step of -0.007% from code 3 to 4), and 15 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. Two later whole runs, at commit 769bd73 (1185 s) and at commit e6ac9fb (1124 s: 325 tests in 54 s, 1046 s and 15 s for the two configurations), after changes to documents, comments, the modes generator and the per-code file's header only, gave the same verdicts and figures. `signoff run --release` was run at none of these commits.
 
 `make mismatch` runs 300 mismatch samples of the bias at the default code (15 minutes with two ngspice runs at once at commit c7d6a40), `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (31 minutes with four ngspice runs at once at commit ea137f3, beside other runs). `make modes` runs the sparam, noise, bias and p1db benches at every bias code and corner, iip3 and the model bench at every code at tt, on a configuration of the locked rows alone (benches/modes.toml), and generates doc/modes.rst, doc/plots/modes.png and model/cahow_lna_codes.svh from them (22 minutes on 8 cores at commit d3e521f). All four run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
