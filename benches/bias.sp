@@ -49,11 +49,12 @@ Rl2 rfout2 0 50
 * save what the measures use
 .save v(vcc) v(iref) v(xdut.c) i(vsupply) i(vfeed)
 .save l.xdut.xld.l1#branch l.xdut.xle.l1#branch l.xideal.xld.l1#branch
-.save v(xdut.xcore.xbias_e2) v(re2copy)
+.save v(xdut.xcore.e2) v(re2copy)
 
 * Q2's two units are merged and renumbered in the extracted core, so its emitter
 * current is read as V(E2) over a copy of RE2 (same rppd size) that carries 1 mA at
-* the same corner. xbias_e2 is E2's name in the extracted core.
+* the same corner. E2 is a net of the core itself, so it has one name in the
+* schematic and in the extracted core, and the bench runs in both views.
 Ire2copy 0 re2copy 1m
 XRE2copy re2copy 0 0 rppd w=24u l=0.5u
 
@@ -78,7 +79,7 @@ meas tran vbias_after avg v(iref) from=800n to=849n
 meas tran vbias_peak max v(iref) from=551n to=849n
 
 * measure Q1 and Q2, IREF and VCC with PD high and 210 uA asked of the mirror
-let iq1q2 = l.xdut.xle.l1#branch + v(xdut.xcore.xbias_e2)/(v(re2copy)/1m)
+let iq1q2 = l.xdut.xle.l1#branch + v(xdut.xcore.e2)/(v(re2copy)/1m)
 meas tran ioff_q avg iq1q2 from=1400n to=1500n
 meas tran iref_off avg i(vfeed) from=1400n to=1500n
 meas tran icc_off avg i(vsupply) from=1400n to=1500n

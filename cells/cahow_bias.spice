@@ -1,6 +1,6 @@
 * cahow replica bias
 
-.subckt cahow_bias IREF B PD PRE T2 T1 T0 VCC GND
+.subckt cahow_bias IREF B E2 PD PRE T2 T1 T0 VCC GND
 
 * base feed, one rhigh unit of 5.3 kohm
 * RB is about half the usual 10 kohm because Ib*RB adds to V(IREF), and at slow_cold
