@@ -2,28 +2,27 @@
 
 .subckt cahow_bias IREF B E2 PD PRE T2 T1 T0 VCC GND
 
-* base feed, one rhigh unit of 5.3 kohm
-* RB is about half the usual 10 kohm because Ib*RB adds to V(IREF), and at slow_cold
-* (1.08 V, -20 C, rhigh 38% high) a 10 kohm feed leaves under 0.2 V of IREF headroom.
-XRB F B GND rhigh w=1u l=3.5u  $ 5.3 kohm, Ib1*RB = 14 mV at tt, headroom 0.206 V at slow_cold and 210 uA
+* base feeds
+* RB and RB2 are one row of identical rhigh segments, so that their ratio holds over the
+* corners. Both stay small because Ib2*RB2 adds to V(IREF), and at slow_cold (1.08 V, -20 C,
+* rhigh 38% high) every 10 kohm of RB2 costs 3 mV of IREF headroom.
+XRBa F B GND rhigh w=1u l=4.3u  $ RB = 2 segments in parallel, 3.26 kohm at tt; RB2/RB = 16 sets the default current (see the code's block)
+XRBb F B GND rhigh w=1u l=4.3u
 
-* replica base feed, 11 units of the same segment
-XRB2a F n1 GND rhigh w=1u l=3.5u  $ RB2 = 11*RB, so Ib2*RB2 equals Ib1*RB
-XRB2b n1 n2 GND rhigh w=1u l=3.5u
-XRB2c n2 n3 GND rhigh w=1u l=3.5u
-XRB2d n3 n4 GND rhigh w=1u l=3.5u
-XRB2e n4 n5 GND rhigh w=1u l=3.5u
-XRB2f n5 n6 GND rhigh w=1u l=3.5u
-XRB2g n6 n7 GND rhigh w=1u l=3.5u
-XRB2h n7 n8 GND rhigh w=1u l=3.5u
-XRB2i n8 n9 GND rhigh w=1u l=3.5u
-XRB2j n9 n10 GND rhigh w=1u l=3.5u
-XRB2k n10 B2 GND rhigh w=1u l=3.5u
+* replica base feed
+XRB2a F n1 GND rhigh w=1u l=4.3u  $ RB2 = 8 segments, 52 kohm at tt
+XRB2b n1 n2 GND rhigh w=1u l=4.3u
+XRB2c n2 n3 GND rhigh w=1u l=4.3u
+XRB2d n3 n4 GND rhigh w=1u l=4.3u
+XRB2e n4 n5 GND rhigh w=1u l=4.3u
+XRB2f n5 n6 GND rhigh w=1u l=4.3u
+XRB2g n6 n7 GND rhigh w=1u l=4.3u
+XRB2h n7 B2 GND rhigh w=1u l=4.3u
 
-* The capacitor across RB2 cancels the pole of RB2 (59 kohm) and Q2's base, so the replica
-* loop keeps one pole at BIAS. Without it the phase margin falls to 55 degrees and V(BIAS)
-* overshoots 13% after an IREF step at fast_cold.
-XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with the code's units on B2 the loop overshoots 7.0% at fast_cold, 9.0% at code 7
+* The capacitor across RB2 cancels the pole of RB2 and Q2's base, so the replica loop keeps
+* one pole at BIAS. Without it the phase margin falls to 55 degrees and V(BIAS) overshoots 13%
+* after an IREF step at fast_cold (RB2 of 59 kohm, before the bias code).
+XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with only Q2 on B2 the loop overshoots 2.8% at fast_cold, code 7, 190 uA (bias bench, extracted core)
 
 * replica, 2 of Q1's 22 units
 XQ2a IREF B2 E2 GND npn13G2 Nx=1  $ n = 22/2 = 11
@@ -47,44 +46,56 @@ XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * PRE high puts a weak bypass across RB, so B charges faster in the first cycles of a wake.
 * A strong one (w=5u) drove B towards V(IREF), which floats up to VCC while PD is high, and Q1
 * drew 11 to 14 times its current. This one only lowers the feed resistance, so B overshoots
-* by a few mV. The VCC current peaked at 1.012 times its settled value before the bias code;
-* the code's units load B2, which then lags B, and the peak is now 1.27 at code 4 and 1.45 at
-* code 0 (wake bench, fast_cold, extracted core, sign-off run at b85db00). Its source is F,
-* not IREF, so that Msw also cuts it: PRE high with PD high would otherwise sink 33 to 102 uA
-* from IREF into the clamped base.
+* by a few mV. With the code's units on B2, B2 lagged B and the VCC current peaked at 1.45
+* times its settled value at code 0 (wake bench, fast_cold, extracted core, sign-off run at
+* b85db00). With the units on F, counted units sink IREF as soon as F rises, B2 carries only
+* Q2 and Cff, and the peak is 1.04 at code 0 (wake bench, fast_cold, extracted core). Its
+* source is F, not IREF, so that Msw also cuts it: PRE high with PD high would otherwise sink
+* 33 to 102 uA from IREF into the clamped base.
 XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate, twice Mni for the PMOS mobility
 XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives only Mpre's gate, so near minimum
 XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
 
 * bias code
-* Seven equal units hang from Q2's base, each with its own ballast. A counted unit's collector
-* goes to IREF and takes its share from the replica, a released one goes to VCC. Code c counts
-* 7 - c units, so I(Q1)/IREF = 22/(2 + (7 - c)*f), f = Iu/I(Q2 unit), about 0.1.
-* Iu follows the ballast drop, Vt*ln(I(Q2 unit)/Iu), about 55 mV, 11 uA at tt. A step is Iu over
-* Q2's current at the lower code, and moves with that drop over temperature (about -11% at -20 C,
-* +12% at 85 C). l = 22u put the steps at 4.5 to 6.2% over the corners, l = 19u centres them in
-* 4 to 8% (5.1 to 6.8%, schematic, bias bench at every code and corner).
-* The units' base current (7*Iu/beta) adds to Ib2*RB2 and lifts I(Q1) about 12% over 11*I(Q2).
-* With it, code 4 (three units counted) gives 2.09 mA at tt, and code 7 2.50 mA, 3.34 mW at tt
-* with the released units' 75 uA at VCC.
-* Headroom is least at code 7, where Q2 carries all of IREF and the units' base current rides
-* on RB2, 0.202 V at slow_cold against 0.211 V at code 4.
+* Seven equal units hang from F, the top of both base feeds, each with its own ballast. A
+* counted unit's collector goes to IREF and takes its share from the replica, a released one
+* goes to VCC. Code c counts 7 - c units, so I(Q1)/IREF = 22/(2 + (7 - c)*f) times the lift
+* below, f = Iu/I(Q2 unit), about 0.1.
+*
+* The headroom is V(IREF) = Vbe(Q2) + I(Q2)*RE2 + Ib2*RB2 + Ib*Rsw. With the units on B2 their
+* base current, 7*Iu/beta, rode on RB2 and took 8.7 mV of it at slow_cold, code 7, 210 uA. On F
+* it passes Msw alone, so the term is gone: at that case Ib2*RB2 is 21.9 mV and Ib*Rsw 1.8 mV
+* (scratch DC run of this cell), and the headroom is 0.2114 V against 0.1996 V before (bias
+* bench, extracted core).
+*
+* The same base current on RB2 lifted B over B2 and I(Q1) about 12% over 11*I(Q2); a scratch DC
+* run of the earlier cell with the units' bases held at V(B2) gave 1.83 mA at tt, code 4. The lift now comes from RB's side, V(B) - V(B2) = Ib2*RB2 - Ib1*RB,
+* with RB2/RB = 16 instead of 11: 10.98 - 8.22 = 2.76 mV at tt, code 4 (scratch DC run). RB is
+* not in Q2's path, so the lift costs no headroom. It is a difference of two base-current drops
+* on matched segments, so it follows rhigh over beta as the old lift did; 8 segments of RB2 and
+* 2 in parallel for RB hold code 4 at 2.03 to 2.11 mA over the corners (bias bench, extracted core).
+*
+* A unit's emitter now sits Ib2*RB2 (11 mV at tt) higher than on B2. The ballast drop,
+* Vt*ln(I(Q2 unit)/Iu) + Ib2*RB2, is about 72 mV, 9.6 uA at tt, and l = 29u brings the steps
+* back to 4.8 to 6.9% over the corners (scratch DC runs of the schematic). A step is Iu over Q2's
+* current at the lower code.
+* At code 7 (no unit counted) the released units draw 72 uA at VCC at tt.
 * One weighted cell would carry the kit's whole 10% area sigma; each ballasted unit carries
-* about kT/q*0.1/(kT/q + 55 mV), 3%, so steps stay monotonic where all seven change place (3 to 4).
-XQt0 C0 B2 U0 GND npn13G2 Nx=1  $ T0, one unit
-XRt0 U0 GND GND rppd w=1u l=19u  $ 4.9 kohm ballast
-XQt1a C1 B2 U1a GND npn13G2 Nx=1  $ T1, two units
-XRt1a U1a GND GND rppd w=1u l=19u  $ every unit has the same ballast
-XQt1b C1 B2 U1b GND npn13G2 Nx=1
-XRt1b U1b GND GND rppd w=1u l=19u
-XQt2a C2 B2 U2a GND npn13G2 Nx=1  $ T2, four units
-XRt2a U2a GND GND rppd w=1u l=19u
-XQt2b C2 B2 U2b GND npn13G2 Nx=1
-XRt2b U2b GND GND rppd w=1u l=19u
-XQt2c C2 B2 U2c GND npn13G2 Nx=1
-XRt2c U2c GND GND rppd w=1u l=19u
-XQt2d C2 B2 U2d GND npn13G2 Nx=1
-XRt2d U2d GND GND rppd w=1u l=19u
+* about kT/q*0.1/(kT/q + 72 mV), 2.6%, so steps stay monotonic where all seven change place (3 to 4).
+XQt0 C0 F U0 GND npn13G2 Nx=1  $ T0, one unit
+XRt0 U0 GND GND rppd w=1u l=29u  $ 7.5 kohm ballast at tt
+XQt1a C1 F U1a GND npn13G2 Nx=1  $ T1, two units
+XRt1a U1a GND GND rppd w=1u l=29u  $ every unit has the same ballast
+XQt1b C1 F U1b GND npn13G2 Nx=1
+XRt1b U1b GND GND rppd w=1u l=29u
+XQt2a C2 F U2a GND npn13G2 Nx=1  $ T2, four units
+XRt2a U2a GND GND rppd w=1u l=29u
+XQt2b C2 F U2b GND npn13G2 Nx=1
+XRt2b U2b GND GND rppd w=1u l=29u
+XQt2c C2 F U2c GND npn13G2 Nx=1
+XRt2c U2c GND GND rppd w=1u l=29u
+XQt2d C2 F U2d GND npn13G2 Nx=1
+XRt2d U2d GND GND rppd w=1u l=29u
 
 * code steering
 * PMOS switches, because the collectors sit near V(IREF), 0.2 V under VCC, where an NMOS gate

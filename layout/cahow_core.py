@@ -336,11 +336,15 @@ def between_columns(left, right, width):
 
 
 # place the base feed resistors
-# RB and the RB2 segments are one row of identical rhigh units in the order dummy, RB, RB2a to RB2k,
-# dummy. RB lines up with a Q1 base stack, so that its upper end meets the base bus there.
+# RB's segments and the RB2 segments are one row of identical rhigh units in the order dummy, RB's,
+# RB2's, dummy. RB's first segment lines up with a Q1 base stack, so that its upper end meets the base
+# bus there.
 sizes = {(values["w"], values["l"]) for _, _, values in RB}
 if len(sizes) != 1:
     raise CannotDraw("RB and RB2 must be identical rhigh units")
+feeds = sum(1 for _, nodes, _ in RB if nodes[1] == RB[0][1][1])
+if feeds < 1 or any(nodes[:2] != RB[0][1][:2] for _, nodes, _ in RB[:feeds]):
+    raise CannotDraw("RB's segments must come first, in parallel from F to B")
 (segment_w, segment_l), = sizes
 rhigh = pcell("rhigh", w=segment_w, l=segment_l)
 rhigh_pitch = micron(segment_w) + 1.0
@@ -362,17 +366,19 @@ def pad(number, upper):
     return pya.DBox(positions[number] + pad_left, source.bottom, positions[number] + pad_right, source.top)
 
 
-# join RB to the base stack
+# join RB's segments to the base stack
 lower, upper = pad(1, False), pad(1, True)
 box("Metal1", feed - 0.3, upper.bottom, feed + 0.3, -7.15)
+box("Metal1", upper.left, upper.bottom, pad(feeds, True).right, upper.top)
 
-# chain the RB2 segments
-box("Metal1", pad(1, False).left, lower.bottom, pad(2, False).right, lower.top)
-for number in range(2, segments):
-    upper_side = (number - 2) % 2 == 0
+# join the tops at F and chain the RB2 segments
+box("Metal1", lower.left, lower.bottom, pad(feeds + 1, False).right, lower.top)
+for number in range(feeds + 1, segments):
+    upper_side = (number - feeds - 1) % 2 == 0
     box("Metal1", pad(number, upper_side).left, pad(number, upper_side).bottom,
         pad(number + 1, upper_side).right, pad(number, upper_side).top)
-chain_end = pad(segments, (segments - 2) % 2 == 0)
+chain_up = (segments - feeds - 1) % 2 == 0
+chain_end = pad(segments, chain_up)
 
 # tie the dummies to ground
 for number, side in ((0, -1), (segments + 1, 1)):
@@ -386,8 +392,13 @@ dummy_ties = (positions[0] + pad_left - 1.9, positions[-1] + pad_right + 1.1)
 # run the replica base B2 on Metal2
 B2_Y = (upper_pad.top + 0.5, upper_pad.top + 1.0)
 box("Metal2", B2_X, B2_Y[0], B2_X + 0.6, -1.6)
-box("Metal1", chain_end.left, chain_end.bottom, chain_end.right, B2_Y[1])
-stack(chain_end.left, B2_Y[0], chain_end.right, B2_Y[1], "Metal1", "Metal2")
+if chain_up:
+    box("Metal1", chain_end.left, chain_end.bottom, chain_end.right, B2_Y[1])
+    stack(chain_end.left, B2_Y[0], chain_end.right, B2_Y[1], "Metal1", "Metal2")
+else:
+    # An even count of RB2 segments ends on the F side, so B2 rises over the last segment on Metal2.
+    stack(chain_end.left, chain_end.bottom, chain_end.right, chain_end.top, "Metal1", "Metal2")
+    box("Metal2", chain_end.left, chain_end.bottom, chain_end.right, B2_Y[1])
 
 # place the replica ballast RE2
 (_, _, re2_values), = RE2
@@ -425,8 +436,8 @@ box("Metal3", riser, IREF_Y[0], riser + 0.6, lower.bottom - 0.4)
 # Each ballast stands straight below its unit.
 ballast_ends = sorted(tuple(nodes[:2]) for _, nodes, _ in BALLASTS)
 for name, nodes, values in TRIM:
-    if int(values.get("Nx", "1")) != 1 or nodes[1] != Q2[0][1][1]:
-        raise CannotDraw(f"{name}: a code unit is an Nx=1 npn13G2 on Q2's base")
+    if int(values.get("Nx", "1")) != 1 or nodes[1] != RB[0][1][0]:
+        raise CannotDraw(f"{name}: a code unit is an Nx=1 npn13G2 on F, the top of the base feeds")
 if ballast_ends != sorted((nodes[2], nodes[3]) for _, nodes, _ in TRIM):
     raise CannotDraw("each code unit needs one ballast of its own from its emitter to ground")
 if len({(values["w"], values["l"]) for _, _, values in BALLASTS}) != 1:
@@ -456,12 +467,15 @@ for x in code_columns:
     place(npn, x, CODE_Y)
 code_left, code_right = code_columns[0] - PITCH / 2 - 1.3, code_columns[-1] + PITCH / 2 + 1.3
 
-# join the bases on Metal1 and feed them from B2's line between two units
+# join the bases on Metal1 and feed them from F's line between two units
+# The link drops on Metal2 from F's Metal3 line at IREF_Y, between two units right of F's riser.
 box("Metal1", code_columns[0] - 0.975, CODE_Y - 1.26, code_columns[-1] + 0.975, CODE_Y - 1.02)
-joints = [x + PITCH / 2 for x in code_columns[:-1]]
-link_x = min(joints, key=lambda x: abs(x - B2_X)) - 0.3
-box("Metal2", link_x, B2_Y[0], B2_X + 0.6, B2_Y[1])
-box("Metal2", link_x, CODE_Y - 1.5, link_x + 0.6, B2_Y[1])
+joints = [x + PITCH / 2 for x in code_columns[:-1] if x + PITCH / 2 > riser + 1.5]
+if not joints:
+    raise CannotDraw("no joint of the code row lies under F's line")
+link_x = snap(joints[0] - 0.3)
+stack(link_x, IREF_Y[0], link_x + 0.6, IREF_Y[1], "Metal2", "Metal3")
+box("Metal2", link_x, CODE_Y - 1.5, link_x + 0.6, IREF_Y[1])
 stack(link_x, CODE_Y - 1.5, link_x + 0.6, CODE_Y - 1.02, "Metal1", "Metal2")
 
 # lead each collector up to its bus
