@@ -22,7 +22,7 @@ XRB2h n7 B2 GND rhigh w=1u l=4.3u
 * The capacitor across RB2 cancels the pole of RB2 and Q2's base, so the replica loop keeps
 * one pole at BIAS. Without it the phase margin falls to 55 degrees and V(BIAS) overshoots 13%
 * after an IREF step at fast_cold (RB2 of 59 kohm, before the bias code).
-XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with only Q2 on B2 the loop overshoots 2.8% at fast_cold, code 7, 190 uA (bias bench, extracted core)
+XCff IREF B2 cap_cmim w=10u l=10u  $ 150 fF, ten times Q2's base capacitance; with only Q2 on B2 the loop overshoots at most 3.0% at fast_cold, every code and IREF end (bias bench, extracted core, ccdb74f)
 
 * replica, 2 of Q1's 22 units
 XQ2a IREF B2 E2 GND npn13G2 Nx=1  $ n = 22/2 = 11
@@ -48,13 +48,17 @@ XMb2 B2 PD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * drew 11 to 14 times its current. This one only lowers the feed resistance, so B overshoots
 * by a few mV. With the code's units on B2, B2 lagged B and the VCC current peaked at 1.45
 * times its settled value at code 0 (wake bench, fast_cold, extracted core, sign-off run at
-* b85db00). With the units on F, counted units sink IREF as soon as F rises, B2 carries only
-* Q2 and Cff, and the peak is 1.04 at code 0 (wake bench, fast_cold, extracted core). Its
-* source is F, not IREF, so that Msw also cuts it: PRE high with PD high would otherwise sink
-* 33 to 102 uA from IREF into the clamped base.
+* b85db00). With the units on F, counted units drain IREF as soon as F rises and B2 carries
+* only Q2 and Cff. RB is 3.26 kohm now, though, and with the former bypass (w=0.3u, l=0.13u)
+* B followed F's first rise, while Cdec still held the charge of the off state near VCC: the
+* peak reached 1.81 at code 7, where no unit is counted to drain it (wake bench, fast_cold,
+* extracted core, ccdb74f). A quarter of that W/L brings it to 1.08 at most over the corners
+* and codes 0, 4 and 7 (wake bench, extracted core).
+* Its source is F, not IREF, so that Msw also cuts it: PRE high with PD high would otherwise
+* sink 33 to 102 uA from IREF into the clamped base.
 XMpi PREB PRE VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter for the bypass gate, twice Mni for the PMOS mobility
 XMni PREB PRE GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives only Mpre's gate, so near minimum
-XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow on purpose, the bypass is of the order of RB
+XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.52u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ narrow and long on purpose, a quarter of the W/L of the former bypass, which was of the order of the 5.3 kohm RB
 
 * bias code
 * Seven equal units hang from F, the top of both base feeds, each with its own ballast. A
@@ -63,22 +67,23 @@ XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * below, f = Iu/I(Q2 unit), about 0.1.
 *
 * The headroom is V(IREF) = Vbe(Q2) + I(Q2)*RE2 + Ib2*RB2 + Ib*Rsw. With the units on B2 their
-* base current, 7*Iu/beta, rode on RB2 and took 8.7 mV of it at slow_cold, code 7, 210 uA. On F
-* it passes Msw alone, so the term is gone: at that case Ib2*RB2 is 21.9 mV and Ib*Rsw 1.8 mV
-* (scratch DC run of this cell), and the headroom is 0.2114 V against 0.1996 V before (bias
-* bench, extracted core).
+* base current, 7*Iu/beta, rode on RB2 and took 8.7 mV of it at slow_cold, code 7, 210 uA
+* (scratch DC run of the earlier cell). On F it passes Msw alone, so the term is gone: at that
+* case Ib2*RB2 is 21.9 mV and Ib*Rsw 1.8 mV (scratch DC run of this cell), and the headroom is 0.2114 V against 0.1996 V before (bias
+* bench, extracted core, ccdb74f).
 *
 * The same base current on RB2 lifted B over B2 and I(Q1) about 12% over 11*I(Q2); a scratch DC
 * run of the earlier cell with the units' bases held at V(B2) gave 1.83 mA at tt, code 4. The lift now comes from RB's side, V(B) - V(B2) = Ib2*RB2 - Ib1*RB,
 * with RB2/RB = 16 instead of 11: 10.98 - 8.22 = 2.76 mV at tt, code 4 (scratch DC run). RB is
 * not in Q2's path, so the lift costs no headroom. It is a difference of two base-current drops
 * on matched segments, so it follows rhigh over beta as the old lift did; 8 segments of RB2 and
-* 2 in parallel for RB hold code 4 at 2.03 to 2.11 mA over the corners (bias bench, extracted core).
+* 2 in parallel for RB hold code 4 at 2.03 to 2.11 mA over the corners (bias bench, extracted
+* core, ccdb74f).
 *
 * A unit's emitter now sits Ib2*RB2 (11 mV at tt) higher than on B2. The ballast drop,
 * Vt*ln(I(Q2 unit)/Iu) + Ib2*RB2, is about 72 mV, 9.6 uA at tt, and l = 29u brings the steps
-* back to 4.8 to 6.9% over the corners (scratch DC runs of the schematic). A step is Iu over Q2's
-* current at the lower code.
+* back to 4.8 to 6.9% over the corners (bias bench, extracted core, ccdb74f). A step is Iu over
+* Q2's current at the lower code.
 * At code 7 (no unit counted) the released units draw 72 uA at VCC at tt.
 * One weighted cell would carry the kit's whole 10% area sigma; each ballasted unit carries
 * about kT/q*0.1/(kT/q + 72 mV), 2.6%, so steps stay monotonic where all seven change place (3 to 4).

@@ -39,4 +39,21 @@ extracted core). None is built.
 Attempt 3 meets the row with 0.3 mV to spare on the schematic, which the
 drawn Msw and ballasts must keep. It needs Msw redrawn at three times its
 width and the code row's ballasts lengthened, and it moves every figure of
-the datasheet run, so it is left for the next change of the core.
+the datasheet run, so it was left for the next change of the core.
+
+How it was closed
+-----------------
+
+None of the attempts was built. The row was closed by removing the term
+instead of trimming it. The code's units now hang from F, the common top of
+RB and RB2, so their base current passes only Msw and no longer rides on RB2.
+At slow_cold, code 7 and 210 uA that term was 8.7 mV, and RB2 also fell from
+58.7 to 52.2 kohm at tt (eight segments of 6.5 kohm). The mirror's lift over
+11 times I(Q2), which the units' base current on RB2 used to give, now comes
+from RB, two of the same segments in parallel (doc/attempts/default_current_lift.rst
+records how RB, RB2 and the ballasts were chosen). On the extracted core the
+bias bench reads 0.2114 V at slow_cold, code 7 and 210 uA, the least over
+every code, both IREF ends and the four corners, with the default current at
+2.031 to 2.113 mA over the corners and the steps at 4.81 to 6.87%
+(``signoff sim signoff/cahow.toml bias --corner C --at code=0,1,2,3,4,5,6,7
+--at iref=190u,200u,210u`` at each corner, at commit ccdb74f).
