@@ -69,16 +69,16 @@ XMpre B PREB F IREF sg13_lv_pmos w=0.3u l=0.52u ng=1 as=0.102p ad=0.102p ps=1.28
 * The headroom is V(IREF) = Vbe(Q2) + I(Q2)*RE2 + Ib2*RB2 + Ib*Rsw. With the units on B2 their
 * base current, 7*Iu/beta, rode on RB2 and took 8.7 mV of it at slow_cold, code 7, 210 uA
 * (scratch DC run of the earlier cell). On F it passes Msw alone, so the term is gone: at that
-* case Ib2*RB2 is 21.9 mV and Ib*Rsw 1.8 mV (scratch DC run of this cell), and the headroom is 0.2114 V against 0.1996 V before (bias
-* bench, extracted core, ccdb74f).
+* case Ib2*RB2 is 21.9 mV and Ib*Rsw 1.8 mV (scratch DC run of this cell), and the headroom is
+* 0.2114 V against 0.1996 V before (bias bench, extracted core, ccdb74f).
 *
 * The same base current on RB2 lifted B over B2 and I(Q1) about 12% over 11*I(Q2); a scratch DC
-* run of the earlier cell with the units' bases held at V(B2) gave 1.83 mA at tt, code 4. The lift now comes from RB's side, V(B) - V(B2) = Ib2*RB2 - Ib1*RB,
-* with RB2/RB = 16 instead of 11: 10.98 - 8.22 = 2.76 mV at tt, code 4 (scratch DC run). RB is
-* not in Q2's path, so the lift costs no headroom. It is a difference of two base-current drops
-* on matched segments, so it follows rhigh over beta as the old lift did; 8 segments of RB2 and
-* 2 in parallel for RB hold code 4 at 2.03 to 2.11 mA over the corners (bias bench, extracted
-* core, ccdb74f).
+* run of the earlier cell with the units' bases held at V(B2) gave 1.83 mA at tt, code 4. The
+* lift now comes from RB's side, V(B) - V(B2) = Ib2*RB2 - Ib1*RB, with RB2/RB = 16 instead of
+* 11: 10.98 - 8.22 = 2.76 mV at tt, code 4 (scratch DC run). RB is not in Q2's path, so the lift
+* costs no headroom. It is a difference of two base-current drops on matched segments, so it
+* follows rhigh over beta as the old lift did; 8 segments of RB2 and 2 in parallel for RB hold
+* code 4 at 2.03 to 2.11 mA over the corners (bias bench, extracted core, ccdb74f).
 *
 * A unit's emitter now sits Ib2*RB2 (11 mV at tt) higher than on B2. The ballast drop,
 * Vt*ln(I(Q2 unit)/Iu) + Ib2*RB2, is about 72 mV, 9.6 uA at tt, and l = 29u brings the steps
