@@ -5,7 +5,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sparam noise bias function p1db iip3 inductors wake
 
-.PHONY: all deps sim design layout rules plot model rtl test pytest signoff mismatch crossings modes datasheet clean
+.PHONY: all deps sim design layout rules plot model rtl flow test pytest signoff mismatch crossings modes datasheet clean
+
+# the kit's stdcell models, for the clock gate cells in the control logic
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS := $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
+# Icarus cannot read the models' specify blocks
+CELL_FLAGS := -gno-specify
 
 all: test
 
@@ -39,19 +45,25 @@ plot: deps layout
 	$(PYTHON) layout/plot_core.py
 
 # compile the IP model with the real control logic and run its testbench
-model:
+model: $(CELL_MODELS)
 	mkdir -p build/model
-	iverilog -g2012 -Wall -I model -s cahow_ip_tb -o build/model/cahow_ip_tb.vvp rtl/cahow_ctrl.sv model/cahow_lna.sv model/cahow_ip.sv model/cahow_ip_tb.sv
+	iverilog -g2012 -Wall $(CELL_FLAGS) -I model -s cahow_ip_tb -o build/model/cahow_ip_tb.vvp rtl/cahow_ctrl.sv model/cahow_lna.sv model/cahow_ip.sv model/cahow_ip_tb.sv $(CELL_MODELS)
 	vvp -n build/model/cahow_ip_tb.vvp
 
 # compile the control logic for the wake bench's d_cosim instance
 rtl: build/rtl/cahow_ctrl_wake.vvp
 
-build/rtl/cahow_ctrl_wake.vvp: rtl/cahow_ctrl.sv benches/wake_ctrl.sv
+build/rtl/cahow_ctrl_wake.vvp: rtl/cahow_ctrl.sv benches/wake_ctrl.sv $(CELL_MODELS)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -s cahow_ctrl_wake -o $@ rtl/cahow_ctrl.sv benches/wake_ctrl.sv
+	iverilog -g2012 -Wall $(CELL_FLAGS) -s cahow_ctrl_wake -o $@ rtl/cahow_ctrl.sv benches/wake_ctrl.sv $(CELL_MODELS)
 
-test: layout rules model rtl pytest signoff
+# harden the control logic with the OpenROAD flow into build/flow, and time it
+flow:
+	@start=$$(date +%s); \
+	  flow/run.sh build/flow || exit 1; \
+	  echo "== flow took $$(( $$(date +%s) - start )) s"
+
+test: layout rules model rtl flow pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests

@@ -12,6 +12,11 @@ from .errors import MeasurementError
 
 SOURCES = ("rtl/cahow_ctrl.sv", "rtl/cahow_ctrl_tb.sv")
 TOP = "cahow_ctrl_tb"
+CELL_MODEL_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELL_MODEL_FILES = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+# Icarus cannot read the kit models' specify blocks, and says so once for each even when told to skip them
+CELL_FLAGS = ("-gno-specify",)
+SPECIFY_NOTE = "sorry: ifnone with an edge-sensitive path is not supported"
 DEFAULT_FOLDER = "build/ctrl_sim"
 TIMEOUT_S = 300
 
@@ -45,6 +50,51 @@ def read_failures(text):
     return failures
 
 
+def cell_models():
+    """The kit's stdcell Verilog models under $PDK_ROOT, which must be there."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's stdcell models cannot be found")
+    paths = [Path(pdk) / CELL_MODEL_DIR / name for name in CELL_MODEL_FILES]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"no stdcell model at {', '.join(missing)}")
+    return paths
+
+
+def compile_bench(sources, image, log, defines=()):
+    """Compile the testbench with the kit's cell models into image, logging to log."""
+    command = [tool("iverilog"), "-g2012", "-Wall", *CELL_FLAGS, *(f"-D{name}" for name in defines),
+               "-s", TOP, "-o", str(image), *(str(source) for source in sources),
+               *(str(model) for model in cell_models())]
+    compiled = subprocess.run(command, capture_output=True, text=True, check=False)
+    log.write_text(compiled.stdout + compiled.stderr)
+    for line in compiled.stderr.splitlines():
+        if SPECIFY_NOTE not in line:
+            print(f"ctrl sim: {line}", file=sys.stderr)
+    if compiled.returncode != 0 or not image.is_file():
+        raise MeasurementError(f"iverilog failed (status {compiled.returncode})")
+
+
+def run_bench(image, log):
+    """Run a compiled testbench in its folder, append to log and return what it printed."""
+    try:
+        result = subprocess.run([tool("vvp"), "-n", image.name], capture_output=True, text=True,
+                                cwd=image.parent, timeout=TIMEOUT_S, check=False)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"vvp ran for more than {TIMEOUT_S} s") from None
+    with open(log, "a") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"vvp failed (status {result.returncode}): {result.stderr.strip()[:300]}")
+    return result.stdout
+
+
+def count_cases(text):
+    """The number of cases that the testbench ran, from its PASS and FAIL lines."""
+    return sum(bool(CASE_LINE.match(line.strip())) for line in text.splitlines())
+
+
 def tool(name):
     """The path of a simulator tool, which must be installed."""
     path = shutil.which(name)
@@ -59,28 +109,12 @@ def simulate(folder, root):
     log = folder / "ctrl_sim.log"
 
     # compile
-    print(f"ctrl sim: compiling {', '.join(SOURCES)}", file=sys.stderr)
-    command = [tool("iverilog"), "-g2012", "-Wall", "-s", TOP, "-o", str(image),
-               *(str(root / source) for source in SOURCES)]
-    compiled = subprocess.run(command, capture_output=True, text=True, check=False)
-    log.write_text(compiled.stdout + compiled.stderr)
-    for line in compiled.stderr.splitlines():
-        print(f"ctrl sim: {line}", file=sys.stderr)
-    if compiled.returncode != 0 or not image.is_file():
-        raise MeasurementError(f"iverilog failed (status {compiled.returncode})")
+    print(f"ctrl sim: compiling {', '.join(SOURCES)} with the kit's cell models", file=sys.stderr)
+    compile_bench([root / source for source in SOURCES], image, log)
 
     # run
     print(f"ctrl sim: running {image.name}", file=sys.stderr)
-    try:
-        result = subprocess.run([tool("vvp"), "-n", image.name], capture_output=True, text=True,
-                                cwd=folder, timeout=TIMEOUT_S, check=False)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"vvp ran for more than {TIMEOUT_S} s") from None
-    with open(log, "a") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"vvp failed (status {result.returncode}): {result.stderr.strip()[:300]}")
-    return result.stdout
+    return run_bench(image, log)
 
 
 def main():

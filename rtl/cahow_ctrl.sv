@@ -44,13 +44,24 @@ module cahow_ctrl #(
   logic [1:0] en_sync;
   logic run;
   logic en_seen;
+  logic sync_clk;
+  logic wake_clk;
 
   // clear on either input low, with no clock
   assign run = rst_n & en;
   assign en_seen = en_sync[1];
 
+  // gate the clock with the kit's latch-based cells
+  // The logic shares VCC with the amplifier, and a free-running 32 MHz clock on every register
+  // would cost the off state far more than its budget. The synchroniser is clocked only until it
+  // has seen en, and the rest only from then until rdy rises, so nothing toggles in OFF but the
+  // synchroniser and nothing at all once rdy is high. Each latch opens while clk is low, so an
+  // enable that moves after a rising edge passes or stops the next one whole.
+  sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(!en_seen), .GCLK(sync_clk));
+  sg13g2_lgcp_1 wake_gate (.CLK(clk), .GATE(en_seen && !rdy), .GCLK(wake_clk));
+
   // synchronise the release of run
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge sync_clk or negedge run) begin
     if (!run) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], 1'b1};
   end
@@ -58,7 +69,7 @@ module cahow_ctrl #(
   // sequence the wake
   // Every register here holds its cleared value in OFF, so the asynchronous release of run
   // cannot upset it even when it lands on a clock edge.
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge wake_clk or negedge run) begin
     if (!run) begin
       state <= OFF;
       count <= '0;
@@ -106,7 +117,7 @@ module cahow_ctrl #(
   // load the bias code one edge ahead of pd low
   // When en drops on the loading edge, t can settle to either code. pd is already high then,
   // so the T pins do not matter until the next wake loads them again.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge wake_clk or negedge rst_n) begin
     if (!rst_n) t <= 3'b100;
     else if (state == OFF && en_seen) t <= trim;
   end

@@ -2,6 +2,10 @@
 
 `timescale 1ns / 1ps
 
+// GATE_LEVEL runs the cases on a netlist of cahow_ctrl at its default parameters. It leaves out
+// every probe of the logic's inner nets and the instance without precharge, because a netlist
+// has neither the RTL's nets nor its parameters.
+
 module cahow_ctrl_bench #(
   // -1 keeps the RTL's own default
   parameter int PRE_OVERRIDE = -1
@@ -25,6 +29,9 @@ module cahow_ctrl_bench #(
   logic pd, pre, rdy;
   logic [2:0] t;
 
+`ifdef GATE_LEVEL
+  cahow_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .pd(pd), .pre(pre), .t(t), .rdy(rdy));
+`else
   if (PRE_OVERRIDE < 0) begin : chip
     cahow_ctrl dut (.clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .pd(pd), .pre(pre), .t(t), .rdy(rdy));
   end else begin : chip
@@ -32,6 +39,7 @@ module cahow_ctrl_bench #(
       .clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .pd(pd), .pre(pre), .t(t), .rdy(rdy)
     );
   end
+`endif
 
   int pre_cycles;
   int wake_cycles;
@@ -84,8 +92,21 @@ module cahow_ctrl_bench #(
   int held_changes = 0;
   int sync_changes = 0;
 
+`ifdef GATE_LEVEL
+  always @(pd or pre or rdy or t) held_changes++;
+`else
   always @(chip.dut.state or chip.dut.count or pd or pre or rdy or t) held_changes++;
   always @(chip.dut.en_sync) sync_changes++;
+`endif
+
+  // count the rising edges of the gated clocks
+  int wake_clk_edges = 0;
+  int sync_clk_edges = 0;
+
+`ifndef GATE_LEVEL
+  always @(posedge chip.dut.wake_clk) wake_clk_edges++;
+  always @(posedge chip.dut.sync_clk) sync_clk_edges++;
+`endif
 
   // case results
   // Append with if and else, because Icarus returns an empty string from ?: on strings.
@@ -109,7 +130,9 @@ module cahow_ctrl_bench #(
     if (pd !== 1'b1) note($sformatf("%s pd=%b", when, pd));
     if (pre !== 1'b0) note($sformatf("%s pre=%b", when, pre));
     if (rdy !== 1'b0) note($sformatf("%s rdy=%b", when, rdy));
+`ifndef GATE_LEVEL
     if (chip.dut.state !== OFF) note($sformatf("%s state=%0d", when, chip.dut.state));
+`endif
   endtask
 
   // run clock edges with en low and check that nothing wakes
@@ -211,14 +234,20 @@ module cahow_ctrl_bench #(
       note($sformatf("%s rdy %.2f cycles after en, at most %0d allowed", when, cycles, MOST_CYCLES));
   endtask
 
-  // hold en high after rdy and check that the outputs stay on
+  // hold en high after rdy and check that the outputs stay on and both gated clocks stop
   task automatic stay_on(input int count, input logic [2:0] code, input string when);
+    int wake_edges, sync_edges;
+    wake_edges = wake_clk_edges;
+    sync_edges = sync_clk_edges;
     repeat (count) begin
       @(posedge clk);
       #1;
       if (pd !== 1'b0 || pre !== 1'b0 || rdy !== 1'b1 || t !== code)
         note($sformatf("%s pd=%b pre=%b rdy=%b t=%b", when, pd, pre, rdy, t));
     end
+    if (wake_clk_edges != wake_edges || sync_clk_edges != sync_edges)
+      note($sformatf("%s the gated clocks rose %0d and %0d times in %0d cycles with rdy high", when,
+                     wake_clk_edges - wake_edges, sync_clk_edges - sync_edges, count));
   endtask
 
   // step to a point a third of a cycle after the next edge
@@ -391,7 +420,9 @@ module cahow_ctrl_bench #(
     #100;
     check_off("en low again");
     if (edges != edge_count) note("a clock edge came while clk was stopped");
+`ifndef GATE_LEVEL
     if (chip.dut.en_sync !== 2'b00) note($sformatf("synchroniser at %b", chip.dut.en_sync));
+`endif
     clock_running = 1'b1;
     stay_off(20, "after clk restarted");
     if (t !== code) note($sformatf("t=%b, loaded %b", t, code));
@@ -462,9 +493,9 @@ module cahow_ctrl_bench #(
     finish_case("reset_while_on");
   endtask
 
-  // only the synchroniser moves in OFF
+  // only the synchroniser moves in OFF, and only its clock runs
   task automatic case_off_quiet();
-    int held, synced;
+    int held, synced, wake_edges, sync_edges;
     logic [2:0] t_before;
     mid_cycle();
     en = 1'b0;
@@ -472,33 +503,50 @@ module cahow_ctrl_bench #(
     trim = ~t;
     held = held_changes;
     synced = sync_changes;
+    wake_edges = wake_clk_edges;
+    sync_edges = sync_clk_edges;
     repeat (64) @(posedge clk);
     #1;
     if (held_changes != held) note($sformatf("%0d changes in 64 cycles with en low", held_changes - held));
     if (sync_changes != synced) note($sformatf("synchroniser moved %0d times with en low", sync_changes - synced));
+`ifndef GATE_LEVEL
+    if (wake_clk_edges != wake_edges) note($sformatf("wake_clk rose %0d times in 64 cycles with en low", wake_clk_edges - wake_edges));
+    if (sync_clk_edges - sync_edges != 64) note($sformatf("sync_clk rose %0d times in 64 cycles with en low", sync_clk_edges - sync_edges));
+`endif
 
     // two edges with en high move the synchroniser only
     #9 en = 1'b1;
     @(posedge clk);
     #1;
+`ifndef GATE_LEVEL
     if (chip.dut.en_sync !== 2'b01) note($sformatf("synchroniser %b after one edge", chip.dut.en_sync));
+`endif
     @(posedge clk);
     #1;
+`ifndef GATE_LEVEL
     if (chip.dut.en_sync !== 2'b11) note($sformatf("synchroniser %b after two edges", chip.dut.en_sync));
-    if (held_changes != held) note($sformatf("%0d other changes before en was seen", held_changes - held));
     if (chip.dut.count !== '0) note($sformatf("count=%0d in OFF", chip.dut.count));
+`endif
+    if (held_changes != held) note($sformatf("%0d other changes before en was seen", held_changes - held));
     #9 en = 1'b0;
     stay_off(4, "after en fell");
     if (held_changes != held) note($sformatf("%0d changes in all", held_changes - held));
     if (t !== t_before) note($sformatf("t moved from %b to %b", t_before, t));
+    if (wake_clk_edges != wake_edges) note($sformatf("wake_clk rose %0d times in OFF", wake_clk_edges - wake_edges));
     finish_case("off_quiet");
   endtask
 
   initial begin
     done = 1'b0;
     failures = 0;
+`ifdef GATE_LEVEL
+    // the defaults of rtl/cahow_ctrl.sv, which a netlist no longer carries
+    pre_cycles = 2;
+    wake_cycles = 4;
+`else
     pre_cycles = chip.dut.PRE_CYCLES;
     wake_cycles = chip.dut.WAKE_CYCLES;
+`endif
     label = $sformatf("pre%0d", pre_cycles);
     wait (start);
     $display("%s: PRE_CYCLES = %0d, WAKE_CYCLES = %0d", label, pre_cycles, wake_cycles);
@@ -540,9 +588,14 @@ module cahow_ctrl_tb;
 
   cahow_ctrl_bench defaults (.start(start_default), .done(done_default), .failures(failures_default));
 
+`ifdef GATE_LEVEL
+  assign done_no_precharge = 1'b1;
+  assign failures_no_precharge = 0;
+`else
   cahow_ctrl_bench #(.PRE_OVERRIDE(0)) no_precharge (
     .start(start_no_precharge), .done(done_no_precharge), .failures(failures_no_precharge)
   );
+`endif
 
   initial begin
     start_default = 1'b1;
