@@ -2,7 +2,7 @@
 
 import pytest
 
-from measure.ctrl_sim import read_failures
+from measure.ctrl_sim import cell_models, count_cases, read_failures
 from measure.errors import MeasurementError
 
 PASSING = "PASS pre1.reset\nPASS pre1.wake_phase_500ps\nctrl_failures = 0\n"
@@ -41,3 +41,20 @@ def test_fail_lines_against_the_count():
 def test_no_case_lines():
     with pytest.raises(MeasurementError, match="no PASS or FAIL"):
         read_failures("ctrl_failures = 0\n")
+
+
+def test_case_count_leaves_out_skips_and_other_lines():
+    text = FAILING + "SKIP pre0.drop_in_precharge: PRE_CYCLES is 0\npre2: t on edge 3\n"
+    assert count_cases(text) == 3
+
+
+def test_cell_models_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasurementError, match="PDK_ROOT is not set"):
+        cell_models()
+
+
+def test_cell_models_missing_from_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasurementError, match="no stdcell model at .*sg13g2_stdcell.v"):
+        cell_models()
