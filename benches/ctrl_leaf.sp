@@ -49,8 +49,8 @@ Xload_rdy rdy 0 cap_cmim w=3.6u l=3.6u  $ 20 fF, the run to the radio's logic
 .control
 set num_threads=1
 
-* Cap the step at 1 ns: with no cap the step collapses at the second clock edge (timestep too
-* small), and at 0.1 ns the currents move by under 1% for twice the run time.
+* Cap the step at 1 ns. With no cap the step collapses at the second clock edge (timestep too
+* small), and a 20 ps cap moves the currents by under 0.3% at tt for five times the run time.
 tran 10p $&const.stop 0 1n
 
 * hand the waves and windows to the post step
