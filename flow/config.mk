@@ -30,8 +30,9 @@ export MAKE_TRACKS = $(CTRL_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CTRL_FLOW_DIR)/fastroute.tcl
 
 # clock tree within Liberty's fanout limit of 8
-# Only wake_clk gets a tree. clk and sync_clk drive two pins each, and every buffer on them
-# would toggle in OFF, or with rdy high, from the supply that the amplifier shares.
+# Only wake_clk gets a tree. clk drives the hold gate alone, and block_clk the synchroniser and
+# the wake gate, so they need no buffer, and a buffer on clk would toggle in OFF and with rdy
+# high from the supply that the amplifier shares.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \

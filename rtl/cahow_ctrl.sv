@@ -44,24 +44,31 @@ module cahow_ctrl #(
   logic [1:0] en_sync;
   logic run;
   logic en_seen;
-  logic sync_clk;
+  logic run_n;
+  logic block_clk;
   logic wake_clk;
 
   // clear on either input low, with no clock
   assign run = rst_n & en;
+  assign run_n = ~run;
   assign en_seen = en_sync[1];
 
-  // gate the clock with the kit's latch-based cells
-  // The logic shares VCC with the amplifier, and a free-running 32 MHz clock on every register
-  // would cost the off state far more than its budget. The synchroniser is clocked only until it
-  // has seen en, and the rest only from then until rdy rises, so nothing toggles in OFF but the
-  // synchroniser and nothing at all once rdy is high. Each latch opens while clk is low, so an
-  // enable that moves after a rising edge passes or stops the next one whole.
-  sg13g2_lgcp_1 sync_gate (.CLK(clk), .GATE(!en_seen), .GCLK(sync_clk));
-  sg13g2_lgcp_1 wake_gate (.CLK(clk), .GATE(en_seen && !rdy), .GCLK(wake_clk));
+  // hold the clock while off and once ready
+  // The logic shares VCC with the amplifier, so a 32 MHz clock that runs on any register, or
+  // inside a latch-based gate, costs the off state. A static OR holds block_clk high while en or
+  // rst_n is low and from rdy on, and then nothing inside the block toggles. rdy rises just
+  // after a rising edge, while clk is high, so the OR passes no glitch. A release of run while
+  // clk is low gives a short low pulse, which only the synchroniser sees, since the wake gate
+  // is shut until en is seen.
+  sg13g2_or3_1 hold_gate (.A(clk), .B(rdy), .C(run_n), .X(block_clk));
+
+  // gate the state machine's clock with the kit's latch-based cell
+  // The gate opens once the synchroniser has seen en. Its latch is open while block_clk is low,
+  // so an enable that moves after a rising edge passes or stops the next edge whole.
+  sg13g2_lgcp_1 wake_gate (.CLK(block_clk), .GATE(en_seen && !rdy), .GCLK(wake_clk));
 
   // synchronise the release of run
-  always_ff @(posedge sync_clk or negedge run) begin
+  always_ff @(posedge block_clk or negedge run) begin
     if (!run) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], 1'b1};
   end

@@ -101,11 +101,11 @@ module cahow_ctrl_bench #(
 
   // count the rising edges of the gated clocks
   int wake_clk_edges = 0;
-  int sync_clk_edges = 0;
+  int block_clk_edges = 0;
 
 `ifndef GATE_LEVEL
   always @(posedge chip.dut.wake_clk) wake_clk_edges++;
-  always @(posedge chip.dut.sync_clk) sync_clk_edges++;
+  always @(posedge chip.dut.block_clk) block_clk_edges++;
 `endif
 
   // case results
@@ -236,18 +236,18 @@ module cahow_ctrl_bench #(
 
   // hold en high after rdy and check that the outputs stay on and both gated clocks stop
   task automatic stay_on(input int count, input logic [2:0] code, input string when);
-    int wake_edges, sync_edges;
+    int wake_edges, block_edges;
     wake_edges = wake_clk_edges;
-    sync_edges = sync_clk_edges;
+    block_edges = block_clk_edges;
     repeat (count) begin
       @(posedge clk);
       #1;
       if (pd !== 1'b0 || pre !== 1'b0 || rdy !== 1'b1 || t !== code)
         note($sformatf("%s pd=%b pre=%b rdy=%b t=%b", when, pd, pre, rdy, t));
     end
-    if (wake_clk_edges != wake_edges || sync_clk_edges != sync_edges)
+    if (wake_clk_edges != wake_edges || block_clk_edges != block_edges)
       note($sformatf("%s the gated clocks rose %0d and %0d times in %0d cycles with rdy high", when,
-                     wake_clk_edges - wake_edges, sync_clk_edges - sync_edges, count));
+                     wake_clk_edges - wake_edges, block_clk_edges - block_edges, count));
   endtask
 
   // step to a point a third of a cycle after the next edge
@@ -493,9 +493,9 @@ module cahow_ctrl_bench #(
     finish_case("reset_while_on");
   endtask
 
-  // only the synchroniser moves in OFF, and only its clock runs
+  // nothing moves in OFF, and no clock inside the block runs
   task automatic case_off_quiet();
-    int held, synced, wake_edges, sync_edges;
+    int held, synced, wake_edges, block_edges;
     logic [2:0] t_before;
     mid_cycle();
     en = 1'b0;
@@ -504,14 +504,14 @@ module cahow_ctrl_bench #(
     held = held_changes;
     synced = sync_changes;
     wake_edges = wake_clk_edges;
-    sync_edges = sync_clk_edges;
+    block_edges = block_clk_edges;
     repeat (64) @(posedge clk);
     #1;
     if (held_changes != held) note($sformatf("%0d changes in 64 cycles with en low", held_changes - held));
     if (sync_changes != synced) note($sformatf("synchroniser moved %0d times with en low", sync_changes - synced));
 `ifndef GATE_LEVEL
     if (wake_clk_edges != wake_edges) note($sformatf("wake_clk rose %0d times in 64 cycles with en low", wake_clk_edges - wake_edges));
-    if (sync_clk_edges - sync_edges != 64) note($sformatf("sync_clk rose %0d times in 64 cycles with en low", sync_clk_edges - sync_edges));
+    if (block_clk_edges != block_edges) note($sformatf("block_clk rose %0d times in 64 cycles with en low", block_clk_edges - block_edges));
 `endif
 
     // two edges with en high move the synchroniser only
