@@ -44,13 +44,31 @@ module cahow_ctrl #(
   logic [1:0] en_sync;
   logic run;
   logic en_seen;
+  logic run_n;
+  logic block_clk;
+  logic wake_clk;
 
   // clear on either input low, with no clock
   assign run = rst_n & en;
+  assign run_n = ~run;
   assign en_seen = en_sync[1];
 
+  // hold the clock while off and once ready
+  // The logic shares VCC with the amplifier, so a 32 MHz clock that runs on any register, or
+  // inside a latch-based gate, costs the off state. A static OR holds block_clk high while en or
+  // rst_n is low and from rdy on, and then nothing inside the block toggles. rdy rises just
+  // after a rising edge, while clk is high, so the OR passes no glitch. A release of run while
+  // clk is low gives a short low pulse, which only the synchroniser sees, since the wake gate
+  // is shut until en is seen.
+  sg13g2_or3_1 hold_gate (.A(clk), .B(rdy), .C(run_n), .X(block_clk));
+
+  // gate the state machine's clock with the kit's latch-based cell
+  // The gate opens once the synchroniser has seen en. Its latch is open while block_clk is low,
+  // so an enable that moves after a rising edge passes or stops the next edge whole.
+  sg13g2_lgcp_1 wake_gate (.CLK(block_clk), .GATE(en_seen && !rdy), .GCLK(wake_clk));
+
   // synchronise the release of run
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge block_clk or negedge run) begin
     if (!run) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], 1'b1};
   end
@@ -58,7 +76,7 @@ module cahow_ctrl #(
   // sequence the wake
   // Every register here holds its cleared value in OFF, so the asynchronous release of run
   // cannot upset it even when it lands on a clock edge.
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge wake_clk or negedge run) begin
     if (!run) begin
       state <= OFF;
       count <= '0;
@@ -106,7 +124,7 @@ module cahow_ctrl #(
   // load the bias code one edge ahead of pd low
   // When en drops on the loading edge, t can settle to either code. pd is already high then,
   // so the T pins do not matter until the next wake loads them again.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge wake_clk or negedge rst_n) begin
     if (!rst_n) t <= 3'b100;
     else if (state == OFF && en_seen) t <= trim;
   end
