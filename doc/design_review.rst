@@ -514,3 +514,90 @@ the wake. Every figure is from the extracted core unless it says otherwise.
        Q2.
      - ``signoff/pending`` as CI prints it.
 
+
+Sixth round: the plan for the hardened logic and the code's margins
+-------------------------------------------------------------------
+
+A reviewer who had no part in the plan read the plan for hardening the
+control logic and for bringing back the margins that the bias code took,
+against the built design. The reviewer ran a port-only testbench of the logic
+on the RTL and on a yosys netlist of it, a scratch DC run of the bias cell
+with the units' bases held at V(B2), and the stock flow on the RTL. Those runs
+were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The testbench cannot run whole on a netlist. It reads the state, the
+       count and the synchroniser and overrides PRE_CYCLES for half of its 33
+       cases, so Icarus stops at elaboration on a synthesised netlist, and with
+       those lines removed 15 of 17 cases fail, because synthesis re-encodes
+       the state.
+     - high
+     - The internal probes, the gated clocks' edge counts and the instance
+       without precharge stay on the RTL. The define ``GATE_LEVEL`` leaves
+       them out, and the port-only cases at the default parameters form the
+       gate-level set.
+     - The ctrl_flow bench runs the 17 port-only cases on the flow's final
+       netlist with the kit's stdcell models and prints their count beside
+       the RTL's 33 (row ``ctrl_gl_failures``). The planted fault
+       ``ctrl_flow_wake_parameter`` builds the netlist with WAKE_CYCLES = 3,
+       which only the gate-level set sees.
+   * - X2
+     - Taking the code units' base current off RB2 loses the default current.
+       With the units' bases held at V(B2) the headroom at code 7 and 210 uA
+       rose to 0.2085 V at slow_cold, but I(Q1) at code 4 fell to 1.83 mA at
+       tt, under the 2.0 mA of ``default_current``.
+     - high
+     - The units hang from F, the common top of RB and RB2, so their base
+       current passes only the feed switch. The lift that it gave moves to
+       Q1's side: RB is two segments in parallel and RB2 eight in series of
+       one rhigh unit, RB2/RB = 16, and the units' ballasts are 29 um long to
+       keep the steps.
+     - Rows ``default_current``, ``default_current_corners``, ``trim_step``,
+       ``trim_step_mismatch``, ``iref_headroom_code`` and
+       ``iref_headroom_code_iref`` at every corner on the extracted core. The
+       bias bench also runs with ``--schematic``, since Q2's emitter E2 is a
+       net of the core in both views.
+   * - X3
+     - A running clock costs the off state thirty times its budget and sits in
+       the receive band. 14 flip-flops at about 22 fJ a cycle draw about 10 uA
+       at 32 MHz while the amplifier is off, and the clock's 75th to 77th
+       harmonics lie at 2.400 to 2.464 GHz.
+     - medium
+     - A static OR of clk, rdy and the inverse of en and rst_n holds the
+       block's clock high while the logic is off and once rdy is high, and the
+       kit's latch clock gate clocks the state machine only from the moment
+       the synchroniser has seen en. The first form, two latch clock gates on
+       the free-running clock, still drew 2.5 to 3.2 uA in OFF and 0.9 to
+       1.1 uA with rdy high on the extracted logic (doc/failures.rst).
+     - Rows ``ctrl_off_current`` (2 uA) and ``ctrl_rdy_current`` (0.5 uA) on
+       the extracted logic at tt, slow_hot and fast_cold
+       (signoff/cahow_ctrl.toml). The RTL testbench counts the edges of both
+       gated clocks, none in OFF with en low and none once rdy is high (row
+       ``ctrl_failures``).
+   * - X4
+     - ESD inside the macro would take the whole macro off signoff's
+       extraction, which cannot read IHP's ESD devices.
+     - medium
+     - The ESD will be a leaf of its own at the pad, outside the macro.
+     - Not built yet. The ESD leaf and the macro are later work and stand in
+       no row today.
+   * - X5
+     - The slack rows did not carry the specification's 5% derate, since the
+       plan read the flow's slack with its hold margin only.
+     - low
+     - flow/constraint.sdc sets ``set_timing_derate -late 1.05`` and
+       ``-early 0.95``, and the flow bench reads the slack with that SDC, one
+       corner loaded at a time.
+     - Locked rows ``ctrl_setup_slack`` and ``ctrl_hold_slack``, at least 0
+       with the derate. The hold slack read 0.1298 ns with the derate and
+       0.1356 ns without it (ctrl_flow bench, scratch runs on the first
+       hardened netlist).
