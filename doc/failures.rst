@@ -279,19 +279,104 @@ Model bench deaf to the code
 
 IREF headroom at code 7 under 0.2 V
    At slow_cold with every code unit released (code 7) and IREF at 210 uA,
-   VCC - V(IREF) is 0.1996 V on the extracted core (sign-off run at b85db00,
-   row ``iref_headroom_code_iref``). Cause: the seven units' base current runs
+   VCC - V(IREF) was 0.1996 V on the extracted core (sign-off run at b85db00,
+   row ``iref_headroom_code_iref``). Cause: the seven units' base current ran
    through RB2 and Q1's larger base current at code 7 through Msw, which
-   together cost 9 mV against the core without the code. Fix: not built. Msw
-   at 30 um with ballasts of l = 20u gave 0.2003 V on the schematic
-   (doc/attempts/iref_headroom_code7.rst). The row stands in the pending list.
+   together cost 9 mV against the core without the code. Msw at 30 um with
+   ballasts of l = 20u gave only 0.2003 V on the schematic
+   (doc/attempts/iref_headroom_code7.rst). Fix: the units hang from F, so
+   their base current passes Msw alone, and the lift of the default current
+   comes from RB (see the next entries). The extracted core leaves 0.2114 V
+   there (bias bench at every corner, code and IREF end, commit 8daec38).
 
 Wake surge grown by the code's units
    With the bias code in place the VCC current during the precharge peaked at
    1.27 times its settled value at fast_cold at the default code and 1.45 at
    code 0, against 1.012 before the code (wake bench, extracted core, rows
-   ``wake_surge`` and ``wake_surge_code``). Cause: the seven units add base
-   capacitance on B2, which charges through RB2 and lags B during the
-   precharge, so Q1 runs ahead of the replica. Fix: none yet, the row's 1.5
-   holds at every code and corner. A Cff sized for the added capacitance
-   slowed the replica loop in a scratch run and was dropped.
+   ``wake_surge`` and ``wake_surge_code``). Cause: the seven units added base
+   capacitance on B2, which charged through RB2 and lagged B during the
+   precharge, so Q1 ran ahead of the replica. A Cff sized for the added
+   capacitance slowed the replica loop in a scratch run and was dropped. Fix:
+   the units hang from F, where counted units drain IREF as soon as F rises
+   and B2 carries only Q2 and Cff (see the entry on the bypass at code 7).
+
+Default current lost with the units on F
+   With the code's units moved from B2 to F and RB and RB2 as before, Q1
+   carried 1.83 mA at code 4 at tt, under the 2.0 mA of ``default_current``
+   (scratch DC run of the bias cell, schematic). Cause: the units' base
+   current on RB2 had held B2 a few mV under B and lifted I(Q1) about 12%
+   over 11·I(Q2). Fix: RB2/RB is 16 instead of 11, two rhigh segments in
+   parallel for RB and eight in series for RB2, so that Ib2·RB2 - Ib1·RB gives
+   the lift on Q1's side, where it costs no IREF headroom. The units'
+   ballasts went from l = 19u to 29u to keep the steps in 4 to 8%, because
+   the units' emitters now sit Ib2·RB2 higher. Attempts that missed are in
+   doc/attempts/default_current_lift.rst.
+
+Bias bench stopped with --schematic
+   The bias bench read Q2's emitter under its extracted name, xbias_e2, so a
+   run with ``--schematic`` stopped with "no such vector as 'iq1q2'". Cause:
+   E2 was a net inside cahow_bias, whose hierarchical name differs between the
+   schematic and the flat extraction. Fix: E2 is a net of cahow_core, passed
+   to cahow_bias, so that it has one name in both views.
+
+Bias row too long to draw
+   An RB of one 2 um segment with seventeen RB2 segments made a row of 20
+   rhigh units, and layout/cahow_core.py stopped with "CannotDraw: no Q1
+   column right of Cff". Cause: the row of base-feed segments ran into Q1's
+   array. Fix: segments of l = 4.3 um, two in parallel for RB and eight in
+   series for RB2.
+
+RB2 short by one segment in LVS
+   LVS read RB2 as 34.4 um of rhigh in the schematic against 30.1 um in the
+   layout. Cause: with an even number of segments the chain ends on the F
+   side of the row, and the Metal1 riser to B2 shorted the last segment. Fix:
+   a Metal2 riser in that case.
+
+Precharge bypass too strong with the lower RB
+   With RB at 3.26 kohm and the former bypass (w = 0.3u, l = 0.13u), the wake
+   surge reached 1.81 at fast_cold at code 7, where the row allows 1.5, and Q1
+   peaked at 4.3 mA against 2.37 mA settled (wake bench, extracted core,
+   commit ccdb74f). Cause: B followed F's first rise through RB and the
+   bypass while Cdec still held the charge of the off state near VCC, and at
+   code 7 no counted unit drains it. Fix: a quarter of the W/L, w = 0.3u and
+   l = 0.52u, which brings the surge to 1.08 at most over the corners and
+   codes 0, 4 and 7 (wake bench, extracted core, commit 8daec38). A first
+   narrower form, w = 0.15u, failed DRC (M1.d, M1.b) and LVS at the F tap.
+   The attempts are in doc/attempts/wake_surge_code7.rst.
+
+Clock buffers on the free-running clock
+   The first flow run put three buffers on clk ahead of the clock gates and
+   three on the synchroniser's gated clock, all of which toggle while the
+   amplifier is off or ready. Cause: the clock-tree builder builds a tree on
+   every clock net, even one with two sinks. Fix: the tree is built on
+   wake_clk alone (``-clk_nets wake_clk`` in flow/config.mk).
+
+Latch clock gates on the free-running clock
+   The first hardened logic clocked the synchroniser and the state machine
+   through two of the kit's latch clock gates, both fed by clk. The extracted
+   logic drew 2.5 to 3.2 uA from its supply in OFF and 0.87 to 1.10 uA with
+   rdy high at 32 MHz, against rows of 2 and 0.5 uA (signoff run of
+   signoff/cahow_ctrl.toml at tt, slow_hot and fast_cold, on the flow run of
+   commit 55ff897). Cause: a latch clock gate toggles its own clock inverter
+   and latch on every edge of its input, even with its enable low, and the
+   synchroniser's two flip-flops were clocked in OFF. Fix: a static OR of
+   clk, rdy and the inverse of en and rst_n holds the block's clock high while
+   the logic is off and once it is ready, so nothing inside the block
+   toggles. One latch gate behind it clocks the state machine once en has
+   been seen. The extracted logic then drew 0.011 uA in OFF and 0.019 uA with
+   rdy high at tt (ctrl_leaf bench, commit 4ed49b6).
+
+A planted flow fault that crashed the flow
+   The first fault tried for the hardened path was a set_load in pF where fF
+   was meant. The flow stopped at placement with "RSZ-2008 wire step options
+   empty", and a crash is no catch. Fix: the planted fault
+   ``ctrl_flow_wake_parameter`` builds the netlist with a trial WAKE_CYCLES
+   of 3, which only the gate-level cases see.
+
+Synchronised power-down fault left behind by the clock gate
+   After the clock gate went in, tests/faults/ctrl_sync_power_down.patch no
+   longer applied to rtl/cahow_ctrl.sv. Cause: its hunks named the clock and
+   lines of the ungated logic. Fix: the patch was written again on the gated
+   logic, with the hold gate left on the pins, so that pd stays low after en
+   falls until rst_n does. The RTL testbench fails 29 cases with it
+   (ctrl_sim, scratch copy).
