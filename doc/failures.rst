@@ -357,7 +357,7 @@ Latch clock gates on the free-running clock
    logic drew 2.5 to 3.2 uA from its supply in OFF and 0.87 to 1.10 uA with
    rdy high at 32 MHz, against rows of 2 and 0.5 uA (signoff run of
    signoff/cahow_ctrl.toml at tt, slow_hot and fast_cold, on the flow run of
-   commit 55ff897). Cause: a latch clock gate toggles its own clock inverter
+   commit 0e17df6). Cause: a latch clock gate toggles its own clock inverter
    and latch on every edge of its input, even with its enable low, and the
    synchroniser's two flip-flops were clocked in OFF. Fix: a static OR of
    clk, rdy and the inverse of en and rst_n holds the block's clock high while
