@@ -6,10 +6,11 @@
 // defaults), which is 3 + PRE_CYCLES + WAKE_CYCLES to 4 + PRE_CYCLES + WAKE_CYCLES cycles after
 // en, depending on en's phase. The edges are two in the synchroniser, ARM, pd low, then the counts.
 module cahow_ctrl #(
-  // Set from the wake bench's slowest case, slow_cold at bias code 0 on the extracted core,
-  // where the tone settles 130.7 ns after pd falls (122.1 ns at the default code, datasheet run
-  // at ea137f3). Six cycles (187.5 ns) leave 56.8 ns, five would leave 25.5 ns, under one cycle
-  // of margin.
+  // Set when the wake bench's slowest case, slow_cold at bias code 0 on the extracted core,
+  // settled 130.7 ns after pd fell, where six cycles (187.5 ns) left 56.8 ns and five would have
+  // left 25.5 ns, under one cycle of margin. With the code's units on F it settles in 104.1 ns
+  // (90.6 ns at the default code, datasheet run at d0f4e72), so six cycles leave 83.4 ns. The
+  // count is kept, so that rdy stays on the tenth edge that the port promises.
   parameter int PRE_CYCLES = 2,
   parameter int WAKE_CYCLES = 4
 ) (
