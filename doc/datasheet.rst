@@ -58,7 +58,7 @@ unless it says that it comes from the model or the schematic. VCC is fed
 through the nominal chip supply network (1 nH, 0.3 ohm, 20 pF at the pin) and
 IREF from a PMOS mirror. Three runs made the figures:
 
-* The datasheet run, ``make datasheet`` at commit ea137f3, ran the sparam,
+* The datasheet run, ``make datasheet`` at commit d0f4e72, ran the sparam,
   noise, bias, p1db, function, iip3, wake and model benches at tt, slow_hot,
   fast_cold and slow_cold, at the default code and at the codes that the
   rows name. ``doc/make_plots.py`` drew the plots and wrote the tables below
@@ -67,12 +67,15 @@ IREF from a PMOS mirror. Three runs made the figures:
 * The modes run, ``make modes``, ran the sparam, noise, bias and p1db benches
   at every code and corner, iip3 and the model bench at every code at tt
   (doc/modes.rst, which names its commit).
-* The sign-off run, ``signoff run signoff/cahow.toml`` in the whole CI run
-  at commit b85db00, gave the mismatch figures of the bias code, the code-7
-  headroom at the ends of the IREF tolerance and the control logic's
-  testbench counts. No circuit changed between ea137f3 and b85db00.
+* The sign-off run, ``signoff run`` on each configuration in signoff/ in
+  the whole CI run named in the README, gave the mismatch figures, the
+  control logic's testbench counts, the flow's slack and the figures of the
+  hardened logic's extraction.
+* The design run, ``make design`` on the core with the bias code hung from F
+  (commit ccdb74f), chose the source point.
 * The mismatch run, ``make mismatch`` at commit c7d6a40, gave 300
-  fixed-seed samples of the bias at tt at the default code.
+  fixed-seed samples of the bias at tt at the default code, on the bias cell
+  as it was before the code's units moved to F. It has not been run since.
 
 You can rerun one bench with
 ``signoff sim signoff/cahow.toml BENCH --corner CORNER``.
@@ -100,7 +103,7 @@ Operating conditions
    * - Chip supply network ahead of VCC
      - up to 2 nH with 0.3 ohm, and 0 to 100 pF at the pin
    * - Inductors (off-core)
-     - Lg 7.3 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of at least 10 at
+     - Lg 7.27 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of at least 10 at
        2.44 GHz and a DC resistance from a tenth to a half of its 2.44 GHz
        loss
 
@@ -109,19 +112,18 @@ Limits of use
 
 These limits hold for the whole supply, temperature and IREF range.
 
-* Keep the available input power at or below -19.3 dBm if the collector must
+* Keep the available input power at or below -19.2 dBm if the collector must
   stay within the kit's vce_max of 1.6 V. The collector's DC level is at most
   1.30 V, but the RF swing adds to it, and the input level at which the peak
-  reaches 1.6 V is -19.3 dBm at fast_cold and -15.5 dBm at tt (datasheet run,
-  table `Large signal per corner`). At the input 1 dB point the peak is 1.49
-  to 2.34 V.
+  reaches 1.6 V is -19.2 dBm at fast_cold and -15.3 dBm at tt (datasheet run,
+  table `Large signal per corner`). At the input 1 dB point the peak is 1.55
+  to 2.35 V.
   The kit gives vce_max as a card value, and the core was not judged for
   lifetime under larger swings.
 * Keep VCC - V(IREF) at least 0.2 V for the mirror that feeds IREF. The IP
-  leaves 0.2107 V at slow_cold at the default code and 0.2023 V at code 7
-  (datasheet run). At code 7 with IREF at 210 uA it leaves 0.1996 V at
-  slow_cold (design review, finding B1), so at 1.08 V and -20 C use code 7
-  only with IREF at 205 uA or less, or use code 6 (0.2028 V at 210 uA).
+  leaves 0.2207 V at slow_cold at the default code, 0.2138 V at code 7 and
+  0.2114 V at code 7 with IREF at 210 uA, the least at any code, corner and
+  IREF end (datasheet run).
 * Supply cahow_ctrl from the VCC rail. PD is high for off, so a logic
   without supply leaves PD low and the amplifier running, and a PD high level
   below VCC lets the feed switch leak from IREF (0.59 to 15 uA at VCC - 0.3 V
@@ -132,10 +134,12 @@ These limits hold for the whole supply, temperature and IREF range.
   from reset. A T pin at half of VCC turns both steering switches of its
   units on, so VCC feeds IREF: 29 uA at VCC with PD high at tt (75 uA at
   fast_cold), and 9.5 mA in Q1 with PD low at tt (design review, finding B3).
-* Codes 6 and 7 are linearity modes and may exceed the 3.6 mW of the
-  specification: code 7 draws 3.34 mW at tt and 3.53 mW at fast_cold
-  (datasheet run), and up to 3.70 mW in 20 mismatch samples at tt (sign-off
-  run, row supply_power_code7_mismatch).
+* The codes above the default trim a low IREF and raise no linearity. Code 7
+  draws 3.22 mW at tt and 3.45 mW at fast_cold (datasheet run), and more at
+  210 uA at fast_cold, 3.63 mW (bias bench, extracted core, commit 8daec38), so use it only to
+  bring a low IREF back to the default current. Its supply power in 20
+  mismatch samples at tt is in the sign-off run (row
+  supply_power_code7_mismatch).
 * Keep clk running until rdy rises, or drop en if it stops. A clock that stops
   during the precharge leaves pre high, rdy low and Q1 with up to 21% more
   current than settled (same runs).
@@ -144,6 +148,10 @@ These limits hold for the whole supply, temperature and IREF range.
   ratio together with RE2.
 * The core has no ESD protection of its own. The pad ring must protect RFIN,
   RFOUT, PD, PRE, T2, T1, T0 and IREF.
+* Place cahow_ctrl on the same VCC rail and ground as the amplifier, and give
+  it a clean clk with edges of a clock-tree buffer. Its outputs drive the
+  core's gates over runs of up to about 30 fF each, the load with which it was
+  timed and simulated.
 
 Power-down and wake-up
 ----------------------
@@ -164,6 +172,14 @@ clk edge after en rises, 9 to 10 cycles (281 to 313 ns) after en, depending on
 en's phase against clk (9.02 to 9.98 cycles in the control logic's testbench,
 ctrl_sim bench in the sign-off run). trim is read only at the start of a wake.
 
+The logic's clock is held high by a static OR of clk, rdy and the inverse of
+en and rst_n. While en or rst_n is low, and from the edge at which rdy rises,
+no node inside cahow_ctrl toggles, even with the radio's clock running, so the
+logic adds only its leakage to the off state and to the amplifying state.
+Only during a wake does the clock reach the synchroniser, and through the
+kit's latch clock gate the state machine, once the synchroniser has seen en.
+Section `Control logic` gives its figures.
+
 When en or rst_n falls, pd rises and rdy falls at once, without the clock, so
 clk may stop right after en. Q1's current is below 1% of its on value 3.5 to
 7.3 ns after en falls (wake bench on the extracted core, datasheet run, table
@@ -174,17 +190,15 @@ and a -40 dBm tone, and cahow_ctrl compiled by Icarus and run in ngspice
 through d_cosim, with clk at 32 MHz and en rising 8.2 cycles after a clock
 edge. After the wake en falls, and clk stops one cycle later. The plot shows
 the slowest corner, slow_cold, where the tone is within 0.5 dB of its settled
-level 122.1 ns after pd falls at the default code, and rdy follows 65.4 ns
+level 90.6 ns after pd falls at the default code, and rdy follows 96.9 ns
 later (datasheet run, table `Wake-up per corner`). At that moment Q1's current
-at slow_cold is 95.8% of its settled value, and at the other corners 100.0 to
-100.1% (wake bench, datasheet run). The gain follows the current only weakly
-through the emitter degeneration, so the tone is settled well before the
-current is. During the precharge the VCC current peaks at 1.27 times its
-settled value at fast_cold and at most 1.01 times at the other corners.
+is 99.7 to 100.0% of its settled value over the four corners (wake bench,
+datasheet run). During the precharge the VCC current peaks at no more than
+1.009 times its settled value at any corner.
 
 .. image:: plots/wake.png
 
-With pd high the IREF pin draws at most 0.69 nA, the VCC pin at most 0.82 nA,
+With pd high the IREF pin draws at most 0.68 nA, the VCC pin at most 0.82 nA,
 and Q1 and Q2 together at most 0.21 pA, at every corner (datasheet run, table
 `Off state per corner`, where the last figure rounds to zero). PRE high while PD is high opens
 no path either, because PD cuts the bypass too.
@@ -195,17 +209,18 @@ Bias
 Q1's collector current and the supply power come from the bias bench, a
 transient from a supply ramp (datasheet run, table `Bias per corner`). The
 supply power includes IREF. The specification sets it at tt only, where it is
-2.79 mW at the default code. The other corners also move VCC, so the supply
-power is 2.61 mW at slow_hot and 2.58 mW at slow_cold (1.08 V) and 2.97 mW at
+2.74 mW at the default code. The other corners also move VCC, so the supply
+power is 2.45 mW at slow_hot and 2.53 mW at slow_cold (1.08 V) and 3.00 mW at
 fast_cold (1.32 V).
 
-At the ends of the IREF tolerance the supply power at tt is at most 2.95 mW
-(210 uA). With the inductors' DC resistance at a tenth of their loss it is
-2.85 mW, because Q1 carries more when Le's resistance falls below the nominal
-that RE2 follows (datasheet run).
+At the ends of the IREF tolerance the supply power is at most 3.17 mW
+(fast_cold, 210 uA). With the inductors' DC resistance at a tenth of their
+loss it is at most 3.10 mW (fast_cold), because Q1 carries more when Le's
+resistance falls below the nominal that RE2 follows (datasheet run).
 
 Over 300 fixed-seed mismatch samples of the bias at tt at the default code
-(mismatch run), the supply power has a mean of 2.81 mW and a sigma of
+(mismatch run, on the bias cell before the code's units moved to F), the
+supply power has a mean of 2.81 mW and a sigma of
 0.118 mW, so the mean plus 2.5 sigma is 3.10 mW, and the largest sample is
 3.13 mW. The ratio of Q1's current to IREF has a mean of 10.54 and a sigma of
 0.49. The kit gives every npn13G2 instance a 10% area sigma, which the
@@ -217,8 +232,10 @@ Bias code
 ---------
 
 The bias code T2..T0 sets Q1's current in eight steps. Seven equal npn13G2
-units share Q2's base, each with a 4.9 kohm rppd ballast, so that each carries
-about 11 uA at tt. A PMOS switch pair steers each group's collectors either to
+units hang from F, the common top of the two base feeds behind the feed
+switch, each with a 7.5 kohm rppd ballast, so that each carries about 10 uA
+at tt. Their base current passes the feed switch alone and costs the IREF pin
+almost no headroom. A PMOS switch pair steers each group's collectors either to
 IREF, where the unit takes its share of IREF from the replica, or to VCC,
 where it does not. T0 steers one unit, T1 two and T2 four, and code c counts
 7 - c units at IREF, so a higher code leaves more of IREF to Q2 and gives Q1
@@ -239,44 +256,44 @@ The table comes from the bias bench on the extracted core (datasheet run).
      - 6
      - 7
    * - I(Q1) at tt, mA
-     - 1.614
-     - 1.723
-     - 1.838
-     - 1.959
-     - 2.086
-     - 2.218
-     - 2.357
-     - 2.502
+     - 1.635
+     - 1.730
+     - 1.830
+     - 1.936
+     - 2.046
+     - 2.163
+     - 2.285
+     - 2.413
    * - Step to the next code, tt
-     - 6.75%
-     - 6.67%
-     - 6.58%
-     - 6.48%
-     - 6.37%
-     - 6.26%
-     - 6.14%
+     - 5.81%
+     - 5.78%
+     - 5.75%
+     - 5.72%
+     - 5.68%
+     - 5.64%
+     - 5.60%
      -
    * - VCC - V(IREF) at slow_cold, V
+     - 0.229
+     - 0.227
+     - 0.225
+     - 0.223
      - 0.221
-     - 0.219
+     - 0.218
      - 0.216
-     - 0.213
-     - 0.211
-     - 0.208
-     - 0.205
-     - 0.202
+     - 0.214
 
 Each step is measured against the lower code's current, on one instance and
 one mismatch sample, by rerunning the power-up at the next code. Over the four
-corners the steps lie between 5.07% (slow_cold, code 6) and 6.82% (slow_hot,
-code 0), and the default current stays within -3.7% (fast_cold, 2.009 mA) and
-+4.2% (slow_hot, 2.172 mA) of its tt figure (datasheet run). In 20 mismatch
-samples at tt every step stays above 5.13% (sign-off run), so the code is
-monotonic. The default current of 2.086 mA at tt meets its row of 2.0 to
-2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 0.7%. At the
-crossings of the specification's ranges outside the sign-off corners
-(doc/crossings.rst) the default current moves by -8.7% (fast_hot_low) to
-+7.4% (slow_cold_high), and the steps at fast_hot_low reach 8.2%.
+corners the steps lie between 4.81% (fast_cold, code 6) and 6.87% (slow_hot,
+code 0), and the default current stays within 2.031 mA (slow_hot) and
+2.113 mA (slow_cold), -0.8% to +3.3% of its tt figure of 2.046 mA (datasheet
+run). The mismatch rows of the code, at least 2% a step in 20 samples at tt,
+are in the sign-off run. The default current of 2.046 mA at tt meets its row
+of 2.0 to 2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 2.6%.
+The crossings of the specification's ranges outside the sign-off corners
+(doc/crossings.rst) were run on the bias cell before the code's units moved to
+F and have not been run since.
 
 Modes
 ~~~~~
@@ -370,42 +387,44 @@ Wake at other codes
 
 The code is loaded from trim one clock edge before pd falls, so the analog
 wakes at the code that the logic reads. The wake bench runs the IP at codes 0
-and 7 at every corner. rdy still follows the settled tone by at least 56.8 ns
-(slow_cold, code 0) and 71.5 ns at code 7, against 65.4 ns at the default code,
-so WAKE_CYCLES covers every code. The VCC current's peak during the precharge
-grows at the lower codes, because the code units load Q2's base, which then
-lags Q1's: 1.45 times its settled value at fast_cold at code 0, 1.27 at code 4
-and 1.18 at code 7, against 1.5 in the row (datasheet run).
+and 7 at every corner. The slowest wake is code 0 at slow_cold, where the tone
+settles 104.1 ns after pd falls and rdy follows 83.4 ns later, against 96.9 ns
+at the default code, so WAKE_CYCLES covers every code. The VCC current's peak
+during the precharge is at most 1.078 times its settled value, at code 7 at
+fast_cold, against 1.5 in the row (datasheet run).
 
 Source point
 ------------
 
-The source reflection at Q1's base is placed on the stage's NFmin + 0.01 dB
-noise circle, at Gamma_S = 0.645 at 15.9 degrees (Zs = 166 + j101 ohm). The
-design run (``make design`` at commit ea137f3, with the bias code at its default) simulates the stage two-port at B on the extracted
-core, draws its noise, available-gain and stability circles, takes 85
-candidates on nine noise circles where they meet the gain circles, and
-cascades the input network (Lg at Q = 10 with Cblk and Csh) with the stage to
-get NF, S11 and G_T at RFIN. It then simulates the whole amplifier for each
-candidate at tt, slow_hot and fast_cold. The cascade agreed with the
-simulation to 0.01 dB of NF and 0.1 dB of S11 over every candidate at tt, as
-the design run prints them. The chosen point has the lowest worst-case NF of
-the 18 candidates with S11 at most -10 dB at the three corners and S21 at least
-12.5 dB at slow_hot. Lg of 7.29 nH, Cblk of 5.83 pF and Csh of 287 fF place it.
-The core with the bias code draws 4.7% less current at its default code than
-the core before it, and the rerun chose the same circle and gain level, with
-Lg 0.06 nH larger.
+The source reflection at Q1's base is placed on the stage's own optimum,
+Gamma_S = Gamma_opt = 0.643 at 14.6 degrees (Zs = 173.5 + j95.8 ohm). The
+design run (``make design`` on the core with the bias code hung from F, commit
+ccdb74f) simulates the stage two-port at B on the extracted core, draws its
+noise, available-gain and stability circles, takes candidates on ten noise
+circles from NFmin + 0.01 dB to NFmin + 0.4 dB at five available-gain levels
+each, where they meet the gain circles, and cascades the input network (Lg at
+Q = 10 with Cblk and Csh) with the stage to get NF, S11 and G_T at RFIN. It
+keeps the 88 candidates whose S11 at RFIN is at or under -7 dB at tt, and
+simulates the whole amplifier for each at tt, slow_hot and fast_cold. The
+cascade agreed with the simulation to 0.009 dB of NF and 0.22 dB of S11 over
+every candidate at tt, as the design run prints them. The chosen point has the
+lowest worst-case NF of the 9 candidates with S11 at most -10 dB at the three
+corners and S21 at least 12.5 dB at slow_hot. Lg of 7.265 nH, Cblk of
+5.85 pF and Csh of 303 fF place it. The lower RB of the bias form with the
+units on F loads B more, which moves the optimum and the match, and costs
+about 0.13 dB of NF at slow_hot against the core before it.
 
 The chart shows the base-plane circles at tt and the RFIN noise figure of
 every candidate from the cascade. The lowest RFIN noise figure over the whole
-source plane is 1.36 dB, which the input network's Q of 10 sets, but there S11
-at RFIN is only -6.0 dB. The chosen point reads 1.52 dB by the cascade.
+source plane is 1.42 dB at tt, which the input network's Q of 10 sets, but
+there S11 at RFIN is only -5.7 dB. The chosen point reads 1.64 dB by the
+cascade at 2.44 GHz at tt.
 
 .. image:: source_point.png
 
-The chosen point meets its own -10 dB S11 target with 0.2 dB to spare, at
-2.400 GHz at fast_cold. Its neighbours trade as follows (design run on the extracted core,
-NF and S11 worst over tt, slow_hot and fast_cold):
+The chosen point meets its own -10 dB S11 target with 1.2 dB to spare, at
+2.400 GHz at fast_cold. Its neighbours trade as follows (design run on the
+extracted core, NF and S11 worst over tt, slow_hot and fast_cold):
 
 .. list-table::
    :header-rows: 1
@@ -416,35 +435,35 @@ NF and S11 worst over tt, slow_hot and fast_cold):
      - S11
      - S21 at slow_hot
      - Against the rule
-   * - chosen, NFmin + 0.01 dB circle
-     - 7.29 nH
-     - 1.92 dB
-     - -10.2 dB
-     - 12.79 dB
+   * - chosen, Gamma_opt
+     - 7.27 nH
+     - 2.05 dB
+     - -11.2 dB
+     - 12.53 dB
      - meets
-   * - same circle, one step up in gain
-     - 7.47 nH
-     - 1.94 dB
-     - -10.0 dB
-     - 12.85 dB
-     - misses S11 at fast_cold
-   * - same circle, one step down in gain
-     - 7.24 nH
-     - 1.93 dB
-     - -10.8 dB
-     - 12.71 dB
+   * - NFmin + 0.01 dB circle, top of the gain range
+     - 7.97 nH
+     - 2.14 dB
+     - -11.4 dB
+     - 12.67 dB
      - meets
-   * - NFmin + 0.02 dB circle, nearest point
-     - 6.90 nH
-     - 1.88 dB
-     - -9.0 dB
-     - 12.79 dB
-     - misses S11 at fast_cold
+   * - NFmin + 0.01 dB circle, nearest gain level
+     - 8.25 nH
+     - 2.19 dB
+     - -14.2 dB
+     - 12.54 dB
+     - meets
+   * - NFmin + 0.01 dB circle, one level down
+     - 8.19 nH
+     - 2.19 dB
+     - -15.3 dB
+     - 12.46 dB
+     - misses S21 at slow_hot
    * - lowest NF of all candidates
-     - 5.25 nH
-     - 1.76 dB
-     - -6.5 dB
-     - 12.37 dB
+     - 4.96 nH
+     - 1.83 dB
+     - -6.0 dB
+     - 12.19 dB
      - misses S11 and S21
 
 The design run's own figures are in its output (``make design``), which
@@ -544,10 +563,11 @@ Supply network
 
 The stability and gain rows hold over the chip's supply network ahead of VCC:
 0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin (sparam
-bench, every corner, datasheet run). Over that sweep the least K is 1.092
-(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.979 and the least S21
-12.79 dB (slow_hot). With 2 nH and no pin capacitance, the input 1 dB point is
--13.6 dBm at slow_hot (p1db bench, datasheet run).
+bench, every corner, datasheet run). Over that sweep the least K is 1.129
+(slow_cold, 2 nH, 20 pF), the greatest \|Delta\| 0.972 (slow_cold) and the
+least S21 12.53 dB (slow_hot, 2 nH, 100 pF). With 2 nH and no pin
+capacitance, the input 1 dB point is -12.3 dBm at slow_hot (p1db bench,
+datasheet run).
 
 The bypass is 50 pF so that a 100 pF pin behind 2 nH cannot ring against it
 with more than about 14 ohm at VT (schematic estimate). A smaller bypass buys
@@ -562,25 +582,25 @@ Inductors
 ---------
 
 The inductors bench reads each model in place at 2.44 GHz: Q is 10.00 for Lg,
-Le and Ld, and the DC resistances are 2.77, 0.77 and 1.38 ohm at the nominal
-quarter of the loss. RE2 of 8.33 ohm is 11 times Le's nominal, so Q1 and Q2
-carry 11 to 1 at every code. At the default code the ratio of Q1's current to
-IREF is 10.47 at tt, because the code units take their share of IREF. Over a
-tenth to a half of the loss, that ratio at tt moves from 10.70 to 10.11, and
-every bias row still holds (datasheet run).
+Le and Ld, and the DC resistances are 2.78, 0.77 and 1.38 ohm at the nominal
+quarter of the loss (inductors bench, sign-off run). RE2 of 8.33 ohm is 11
+times Le's nominal, so the emitter drops of Q1 and Q2 match at every code. At
+the default code the ratio of Q1's current to IREF is 10.27 at tt, because the
+code units take their share of IREF and RB2/RB of 16 lifts Q1 over 11 times
+Q2. Over a tenth to a half of the loss, that ratio at tt moves from 10.53 to
+9.88, and every bias row still holds (datasheet run).
 
 Area
 ----
 
-The core is 226.7 um wide and 311.5 um high, 70,617 um2, and the bypass's
-seven 7.15 pF units take about 33,000 um2 of it (the drawn core at commit
-b85db00). The power-down devices and the bias code fit inside the outline
+The core is 70,635 um2, and the bypass's seven 7.15 pF units take about
+33,000 um2 of it (``signoff run signoff/cahow_core.toml`` at commit
+d0f4e72). The power-down devices and the bias code fit inside the outline
 that the core had without them: the code's seven units sit in a matched row
 of their own, centred under the replica Q2 in Q1's pitch and orientation and
 ordered T2 T2 T1 T0 T1 T2 T2, so that each group's centroid lies under Q2,
 with each ballast below its unit. The core passes the kit's DRC with no error
-and matches LVS (``signoff run signoff/cahow_core.toml`` in the whole CI run
-at commit b85db00). Every N+ area lies within 4.15 um of a substrate tie, and
+and matches LVS (same run). Every N+ area lies within 4.15 um of a substrate tie, and
 no wide-metal gap is under its rule
 (``layout/rules.py``, same run).
 
