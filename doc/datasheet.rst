@@ -203,6 +203,62 @@ and Q1 and Q2 together at most 0.21 pA, at every corner (datasheet run, table
 `Off state per corner`, where the last figure rounds to zero). PRE high while PD is high opens
 no path either, because PD cuts the bypass too.
 
+Control logic
+-------------
+
+cahow_ctrl is hardened by the OpenROAD flow on the kit's standard cells
+(``make flow``, flow/config.mk and flow/constraint.sdc) into a block of 45.12
+by 45.36 um, 2,047 um2, with 63 cells (14 flip-flops, one latch clock gate,
+the static OR that holds the clock, and port and clock buffers) in 1,150 um2
+of cell area. Its supply runs on Metal1 rails and Metal4 straps, which are
+its VDD and VSS pins. The flow fills the rows without decap cells.
+
+The constraints clock clk at 31.25 ns and derate every delay by 5%, late and
+early. en and rst_n reach only the asynchronous clears and the synchroniser,
+and trim is read once, on the third edge after en, so all three are cut from
+timing. Each output carries 30 fF for the core's gates and their run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Setup slack, slow corner (1.08 V, 125 C), derated
+     - 29.97 ns
+     - ctrl_flow bench, routed block with its parasitics
+   * - Hold slack, fast corner (1.32 V, -40 C), derated
+     - 0.129 ns
+     - ctrl_flow bench
+   * - Routed DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     - ctrl_flow bench
+   * - Port-only testbench cases on the final netlist
+     - 17 of 17 pass, beside 33 of 33 on the RTL
+     - ctrl_flow bench, Icarus with the kit's stdcell models
+   * - Rising clk edges from en to rdy
+     - 10 at tt, slow_hot and fast_cold
+     - ctrl_leaf bench, extracted logic
+   * - en falling to pd high, clk stopped
+     - 0.61 to 1.55 ns
+     - ctrl_leaf bench, extracted logic
+   * - Supply current, clk running, en low
+     - 9.4 to 27 nA
+     - ctrl_leaf bench, extracted logic
+   * - Supply current, clk running, rdy high
+     - 15 to 35 nA
+     - ctrl_leaf bench, extracted logic
+
+The ctrl_flow figures come from the flow bench on the RTL of commit 4ed49b6,
+and the ctrl_leaf figures from the leaf's deck of the extracted logic at tt,
+slow_hot and fast_cold on the flow run of the same RTL (``signoff sim
+signoff/cahow_ctrl.toml ctrl_leaf``). The deck drives clk at 32 MHz through a
+kit buffer, en 0.37 of a period after a clock edge, and loads pd, pre and t
+with 20 to 33 fF each. The supply currents are averaged over four whole
+cycles. The largest is at fast_cold, and at slow_hot they are 9.4 and
+15 nA. The logic's own leakage sets them, because no node inside it toggles
+while it is off or ready.
+
 Bias
 ----
 
