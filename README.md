@@ -1,31 +1,31 @@
 # cahow-front
 
-cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C. Its gain is untrimmed, and a 3-bit bias code sets Q1's current in steps of 5 to 7%, for a low-power mode, a linearity mode or to trim out the chip's IREF error at test.
+cahow-front is a 2.44 GHz low-noise amplifier for the receive path of a wearable medical radio, delivered as hard IP on IHP SG13G2. One npn13G2 common-emitter stage with inductive emitter degeneration drives a tapped-capacitor LC tank into a 50 ohm port, and a replica mirror biases it from a reference current that the chip supplies. The input network places the source reflection where a constant-noise-figure circle meets a constant-available-gain circle of the stage, so noise and gain are traded on the Smith chart instead of by conjugate match. The amplifier runs from 1.08 to 1.32 V over -20 to 85 C. Its gain is untrimmed, and a 3-bit bias code sets Q1's current in steps of 5 to 7%, for a low-power mode at code 0 or, with the codes above the default, to trim out a low IREF at test.
 
-The IP has two parts side by side. The analog amplifier, cahow_lna with its drawn core cahow_core, has a power-down pin PD that releases the reference current and holds both transistors off, and the bias code pins T2, T1 and T0. The control logic, cahow_ctrl, drives it: it powers the amplifier down at once when the radio drops en, even with no clock, and wakes it on a fixed count of the radio's 32 MHz clock, raising rdy when the amplifier meets its rows.
+The IP has two parts side by side. The analog amplifier, cahow_lna with its drawn core cahow_core, has a power-down pin PD that releases the reference current and holds both transistors off, and the bias code pins T2, T1 and T0. The control logic, cahow_ctrl, drives it: it powers the amplifier down at once when the radio drops en, even with no clock, and wakes it on a fixed count of the radio's 32 MHz clock, raising rdy when the amplifier meets its rows. cahow_ctrl is hardened by the OpenROAD flow into a 45 by 45 um block of the kit's standard cells. A static OR holds its clock while the amplifier is off and once rdy is high, so that nothing in the logic toggles then, even with the radio's clock running.
 
 ```
         Lg 7.3 nH (Q=10)                         C───/\/\/\────VT   Ld 3.6 nH (Q=10)
  RFIN ───/\/\/\────┐                             │             │
                    │ IN        cahow_core        │ C           │ VT
         ┌──────────┴─────────────────────────────┴─────────────┴────────────┐
-        │  Cblk 5.83 pF                          │             │            │
+        │  Cblk 5.85 pF                          │             │            │
         │    └── B ──┬───────── Q1 22 x npn13G2 ─┴── C1 2.11 pF ─┬── OUT ───┼── RFOUT
-        │            │ Csh 287 fF       │ E                C2 1.37 pF       │   (50 ohm)
-        │      RB 5.3k (rhigh)          │                       GND         │
+        │            │ Csh 303 fF       │ E                C2 1.37 pF       │   (50 ohm)
+        │      RB 3.26k (2 rhigh)       │                       GND         │
         │            │                  │            VT ── Cvt 50 pF ── GND │
-        │  F ────────┴── RB2 59k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
+        │  F ────────┴── RB2 52k (+150 fF) ── Q2 2 x npn13G2 ── RE2 8.3 ── GND
         │  └── Msw (gate PD) ── IREF    │            VT ── Rf 10 ohm ── VCC ┼── VCC
         │  Cdec 2.4 pF on IREF          │ Mb, Mb2 (gate PD) clamp B and B2  │
         │  Mpre F ── B (gate /PRE)      │ Mpi, Mni invert PRE               │
-        │  7 x npn13G2 on B2, 4.9k each │ to IREF or VCC by T2, T1, T0      │
+        │  7 x npn13G2 on F, 7.5k each  │ to IREF or VCC by T2, T1, T0      │
         └──────────┬──────────┬─────────┼──────────┬────────────────────────┘
                    PD         PRE       │          IREF
                    │          │         E ──/\/\/\── GND   Le 2 nH (Q=10)
         ┌──────────┴──────────┴───────┐
         │ pd         pre              │
   clk ──┤                        rdy  ├── rdy
-rst_n ──┤         cahow_ctrl          │
+rst_n ──┤  cahow_ctrl (hardened)      │
    en ──┤                      t[2:0] ├── T2, T1, T0
  trim ──┤                             │
         └─────────────────────────────┘
@@ -119,12 +119,12 @@ One row is unmet: iref_headroom_code_iref, at code 7 with IREF at the top of its
 | GND | supply | ground and substrate |
 | PD | in | 1 turns Q1 and Q2 off and releases IREF, 0 amplifies, CMOS levels to VCC |
 | PRE | in | 1 during the precharge phase of a wake, which puts a weak bypass across RB, CMOS levels to VCC |
-| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner and code at 200 uA, so a PMOS mirror can feed it (at code 7 and 210 uA, 0.1996 V at slow_cold on the extracted core, sign-off run at b85db00) |
+| IREF | in | reference current sunk into the IP, 200 uA with a tolerance of 5%, at most 1 uA while PD is high. V(IREF) stays at least 0.2 V below VCC at every corner, code and IREF end, so a PMOS mirror can feed it (0.2114 V at least, at code 7, 210 uA and slow_cold, extracted core, datasheet run at d0f4e72) |
 | T2, T1, T0 | in | bias code, binary, 4 (100) is the default, higher codes more current. CMOS levels to VCC, driven at all times. Changes only while PD is high |
 
 | cahow_ctrl | Direction | Description |
 |---|---|---|
-| clk | in | the radio's reference clock, 32 MHz. It is needed to wake and to raise rdy, and it may stop at any time |
+| clk | in | the radio's reference clock, 32 MHz. It is needed to wake and to raise rdy, and it may stop at any time. It toggles nothing inside the logic while en is low or rdy is high |
 | rst_n | in | chip reset, low powers the amplifier down at once |
 | en | in | request from the radio, asynchronous to clk. 1 wakes the amplifier, 0 powers it down at once without the clock |
 | trim[2:0] | in | bias code, read when a wake starts |
@@ -135,22 +135,28 @@ One row is unmet: iref_headroom_code_iref, at code 7 with IREF at the top of its
 
 Supply cahow_ctrl from the same rail as VCC. PD is high for off, so a logic without supply would leave the amplifier running, and a PD high level below VCC lets the feed switch leak.
 
-Q1 carries 2.09 mA at the default code and 200 uA at tt, 1.61 mA at code 0 and 2.50 mA at code 7 (extracted core, datasheet run at ea137f3). The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
+Q1 carries 2.05 mA at the default code and 200 uA at tt, 1.64 mA at code 0 and 2.41 mA at code 7 (extracted core, datasheet run at d0f4e72). The stability rows hold for a chip supply network ahead of VCC of up to 2 nH with 0.3 ohm, with 0 to 100 pF of decoupling at the pin.
 
-The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE, IREF, T2, T1 and T0. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
+The hardened logic, cahow_ctrl, is a block of 45.12 by 45.36 um with the ports above and VDD and VSS on its Metal4 straps. The drawn core, cahow_core, has the ports IN, E, C, VT, OUT, VCC, GND, PD, PRE, IREF, T2, T1 and T0. Lg connects RFIN to IN, Le connects E to GND, and Ld connects C to VT. IN, E, C, VT, OUT and VCC are brought out 10 um wide on TopMetal2 for the off-core inductors and the supply.
 
 ## Using it
 
-You need the tools that the machine provides: ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need the tools that the machine provides: ngspice 45 with d_cosim, Icarus Verilog, KLayout with its Python module, Magic and Netgen (which `signoff` runs), the OpenROAD flow under `$FLOW_HOME` with Yosys and OpenROAD, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command of this project. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 To draw the core into build/gds/cahow_core.gds (never committed) and measure LU.b and the wide-metal spacing on it:
 
     make layout rules
 
-To compile cahow_ctrl for the wake bench's d_cosim instance into build/rtl, and to run its self-checking testbench in Icarus (the ctrl_sim bench, which prints the count of failing cases):
+To compile cahow_ctrl for the wake bench's d_cosim instance into build/rtl, and to run its self-checking testbench in Icarus (the ctrl_sim bench, which prints the count of failing cases). Both read the kit's stdcell Verilog models for the clock gate and the hold gate:
 
     make rtl
     python3 -m measure.ctrl_sim
+
+To harden cahow_ctrl with the OpenROAD flow into build/flow (about 45 s on 2 cores), which leaves the routed GDS, the final netlist and its CDL, written by OpenROAD against the kit's stdcell CDL, as build/flow/cahow_ctrl.gds, .v and .cdl for the logic's drawn leaf, signoff/cahow_ctrl.toml:
+
+    make flow
+
+The flow bench, `signoff sim signoff/cahow.toml ctrl_flow`, runs the flow again in its own folder, times the routed block at the kit's slow and fast Liberty with the constraints' 5% derate, counts its violations and runs the testbench's port-only cases on its final netlist.
 
 To run the self-checking testbench of the IP model (model/cahow_ip.sv, the real cahow_ctrl beside the amplifier model) in Icarus:
 
@@ -160,7 +166,7 @@ To simulate the typical corner and rerun the source-point selection on the extra
 
     make sim
 
-To pass the tests (the layout and its rules, pytest on the measurement, design and layout code, then `signoff run` on every configuration in signoff/, with the time of each):
+To pass the tests (the layout and its rules, the model's testbench, the flow, pytest on the measurement, design and layout code, then `signoff run` on every configuration in signoff/, with the time of each):
 
     make test
 
@@ -174,11 +180,12 @@ One whole run of `.ci/run` on a clean clone at commit b85db00 took 1172 s on 8 c
 |---|---|
 | cells/ | the hand-written SPICE blocks: cahow_stage, cahow_bias, cahow_match, cahow_tank, cahow_core, cahow_lna, ind_q10 |
 | rtl/ | cahow_ctrl, the control logic in synthesisable SystemVerilog, and its self-checking testbench |
-| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors, wake), the wake bench's wrapper of cahow_ctrl, the chip supply network and IREF mirror of the benches, and the crossings configuration |
+| flow/ | the OpenROAD flow's configuration, constraints, power grid and track settings for cahow_ctrl, its run script and its timing report |
+| benches/ | ngspice decks (sparam, noise, bias, function, p1db, iip3, inductors, wake, and ctrl_leaf on the extracted logic), the wake bench's wrapper of cahow_ctrl, the chip supply network and IREF mirror of the benches, and the crossings configuration |
 | measure/ | the Python measurement package (numpy, scikit-rf) and the benches' post steps |
 | design/ | the source-point selection run |
 | model/ | the complex-baseband SystemVerilog model of the amplifier, its generated figures per bias code, the model of the whole IP with the real cahow_ctrl, and its testbench |
 | layout/ | the KLayout script that draws cahow_core, the rule measurement and the plot script |
-| signoff/ | cahow.toml (the whole circuit), cahow_core.toml (the drawn core), the locked limits and the pending list |
+| signoff/ | cahow.toml (the whole circuit), cahow_core.toml (the drawn core), cahow_ctrl.toml (the hardened logic as a drawn leaf), the locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, attempts at unmet rows, crossings, modes, plots |
