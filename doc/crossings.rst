@@ -57,10 +57,10 @@ Results
 Every figure is from the extracted core, with IREF at 200 uA, the nominal
 supply network (1 nH, 0.3 ohm and 20 pF at the VCC pin), the nominal
 inductor DC resistance and the default bias code 4. They were made by one run
-of the ``make crossings`` command, with eight ngspice runs at once in place of
-two, at commit a2f5dec. The S-parameter figures come from the sparam bench, NF
-from the noise bench, and the rest from the bias bench, each in the run of its
-crossing.
+of the ``make crossings`` command at commit d0f4e72, on the bias cell with the
+code's units hung from F. The S-parameter figures come from the sparam bench,
+NF from the noise bench, and the rest from the bias bench, each in the run of
+its crossing.
 
 .. list-table:: Figures at each crossing (extracted)
    :header-rows: 1
@@ -73,97 +73,100 @@ crossing.
      - rc_fast_hbt_slow
    * - S21 at 2.44 GHz (dB)
      - at least 11
-     - 13.39
-     - 13.41
-     - 13.77
-     - 13.20
+     - 13.18
+     - 13.26
+     - 13.61
+     - 12.96
    * - S11 over the band (dB)
      - at most -7
-     - -10.36
-     - -18.01
-     - -13.95
-     - -13.47
+     - -11.57
+     - -19.89
+     - -15.19
+     - -14.87
    * - least K, 0.1 to 10 GHz
      - above 1
-     - 1.097
-     - 1.090
-     - 1.062
-     - 1.123
+     - 1.181
+     - 1.127
+     - 1.116
+     - 1.177
    * - greatest \|Delta\|
      - below 1
-     - 0.974
-     - 0.977
-     - 0.982
-     - 0.969
+     - 0.964
+     - 0.971
+     - 0.975
+     - 0.960
    * - NF over the band (dB)
      - at most 3.5
-     - 1.90
-     - 1.33
-     - 1.46
-     - 1.69
+     - 2.08
+     - 1.41
+     - 1.56
+     - 1.84
    * - supply power (mW)
      - at most 3.6 at tt
      - 2.33
-     - 3.27
+     - 3.21
      - 2.76
-     - 2.81
+     - 2.70
    * - Q1 current (mA)
      - 1.961 to 2.211 at the sign-off corners
-     - 1.904
-     - 2.240
-     - 2.059
-     - 2.097
+     - 1.913
+     - 2.196
+     - 2.063
+     - 2.007
    * - collector DC (V)
      - at most 1.6
      - 1.059
-     - 1.292
-     - 1.175
-     - 1.177
+     - 1.293
+     - 1.174
+     - 1.178
    * - IREF headroom (V)
      - at least 0.2
-     - 0.352
-     - 0.450
-     - 0.407
-     - 0.380
+     - 0.355
+     - 0.460
+     - 0.411
+     - 0.389
    * - least and greatest code step (%)
      - 4 to 8 at the sign-off corners
-     - 7.57 to 8.20
-     - 4.92 to 5.39
-     - 5.78 to 6.36
-     - 6.53 to 7.17
+     - 6.18 to 6.55
+     - 5.18 to 5.25
+     - 4.97 to 5.24
+     - 6.32 to 6.42
    * - supply power at code 7 (mW)
      - at most 3.6 at tt
-     - 2.89
-     - 3.78
-     - 3.26
-     - 3.40
+     - 2.78
+     - 3.72
+     - 3.18
+     - 3.23
 
 Over the supply networks (0 and 2 nH with 0, 20 and 100 pF at the pin), the
-least K is 1.114 at fast_hot_low, 1.104 at slow_cold_high, 1.078 at
-rc_slow_hbt_fast and 1.135 at rc_fast_hbt_slow, and S21 stays at 13.17 dB or
-more. Over the IREF tolerance, S21 stays at 13.14 dB or more and NF at
-1.91 dB or less. The supply power at the default code peaks at 3.44 mW at
-slow_cold_high with 210 uA, and at 3.33 mW there with the inductors' DC
-resistance at a tenth of their loss. IREF headroom stays at 0.34 V or more at
-every code and both ends of the IREF tolerance.
+least K is 1.188 at fast_hot_low, 1.140 at slow_cold_high, 1.132 at
+rc_slow_hbt_fast and 1.184 at rc_fast_hbt_slow, and S21 stays at 12.94 dB or
+more. Over the IREF tolerance, S21 stays at 12.90 dB or more and NF at
+2.09 dB or less. The supply power at the default code peaks at 3.39 mW at
+slow_cold_high with 210 uA, and at 3.28 mW there with the inductors' DC
+resistance at a tenth of their loss. IREF headroom stays at 0.345 V or more
+at every code and both ends of the IREF tolerance.
 
-Every locked row of the three benches holds at every crossing. Three rows of the bias code, which
-the project sets for the sign-off corners, are missed at the crossings:
+Every locked row of the three benches holds at every crossing. Two rows of the
+bias code, which the project sets for the sign-off corners, are missed at the
+crossings:
 
-* The default current moves from -8.7% (fast_hot_low, 1.904 mA) to +7.4%
-  (slow_cold_high) of its tt figure, outside the 6% that
-  default_current_corners holds at the sign-off corners.
-* The step from code 0 to 1 is 8.20% at fast_hot_low, and two more steps
-  there exceed 8%. The code stays monotonic at every crossing.
-* Code 7 draws 3.78 mW at slow_cold_high (1.32 V), where the specification
+* The default current moves from -6.5% (fast_hot_low, 1.913 mA) to +7.4%
+  (slow_cold_high, 2.196 mA) of its tt figure of 2.046 mA, outside the 6% that
+  default_current_corners holds at the sign-off corners, and under the 2.0 mA
+  of default_current at fast_hot_low.
+* Code 7 draws 3.72 mW at slow_cold_high (1.32 V), where the specification
   sets no power limit, because it sets supply power at tt.
 
-No block was mended for them and no crossing was added to the sign-off rows.
-The datasheet gives the first two as limits of the bias code at these
-crossings. The least K of all, 1.062 at rc_slow_hbt_fast, is the thinnest
-margin at the crossings, below slow_cold's 1.078 at the sign-off corners.
+The steps stay within 4 to 8% at every crossing, where the cell with the units
+on B2 reached 8.20% at fast_hot_low. No block was mended for the two misses
+and no crossing was added to the sign-off rows. The datasheet gives them as
+limits of the bias code at these crossings.
 
-An earlier run of the crossings, on the schematic with estimated wire loads
-and the source point chosen before the core was drawn, also met every row. Its
-least K was 1.023 at rc_slow_hbt_fast near 1.17 GHz. A run at commit b8e9e78,
-before the bias code, met every row with a least K of 1.079.
+Earlier runs of the crossings: on the schematic with estimated wire loads and
+the source point chosen before the core was drawn, every row was met with a
+least K of 1.023 at rc_slow_hbt_fast. At commit b8e9e78, before the bias code,
+every row was met with a least K of 1.079. At commit a2f5dec, with the code's
+units on B2, every locked row was met, the default current moved by -8.7% to
++7.4%, three steps at fast_hot_low exceeded 8%, and code 7 drew 3.78 mW at
+slow_cold_high.

@@ -347,14 +347,16 @@ code 0), and the default current stays within 2.031 mA (slow_hot) and
 run). The mismatch rows of the code, at least 2% a step in 20 samples at tt,
 are in the sign-off run. The default current of 2.046 mA at tt meets its row
 of 2.0 to 2.4 mA but misses the design's own target of 2.1 to 2.2 mA by 2.6%.
-The crossings of the specification's ranges outside the sign-off corners
-(doc/crossings.rst) were run on the bias cell before the code's units moved to
-F and have not been run since.
+At the crossings of the specification's ranges outside the sign-off corners
+(doc/crossings.rst, run at commit d0f4e72) the default current moves by -6.5%
+(fast_hot_low, 1.913 mA, under the 2.0 mA of its row) to +7.4%
+(slow_cold_high), and code 7 draws 3.72 mW at slow_cold_high. The steps stay
+within 4 to 8% there.
 
 Modes
 ~~~~~
 
-The modes run (``make modes`` at commit d3e521f, doc/modes.rst) ran the
+The modes run (``make modes`` at commit d0f4e72, doc/modes.rst) ran the
 sparam, noise, bias and p1db benches at every code and corner and iip3 at
 every code at tt, on the extracted core. At tt:
 
@@ -368,45 +370,46 @@ every code at tt, on the extracted core. At tt:
      - Input P1dB
      - IIP3
    * - 0 (low power)
-     - 2.17 mW
-     - 13.22 dB
-     - 1.58 dB
-     - -8.5 dBm
-     - -1.3 dBm
+     - 2.20 mW
+     - 13.07 dB
+     - 1.69 dB
+     - -8.0 dBm
+     - -1.9 dBm
    * - 4 (default)
-     - 2.79 mW
-     - 13.52 dB
-     - 1.55 dB
-     - -9.3 dBm
+     - 2.74 mW
+     - 13.34 dB
+     - 1.67 dB
+     - -8.2 dBm
      - -1.5 dBm
-   * - 7 (linearity)
-     - 3.34 mW
-     - 13.69 dB
-     - 1.54 dB
-     - -9.2 dBm
-     - -0.6 dBm
+   * - 7
+     - 3.22 mW
+     - 13.49 dB
+     - 1.66 dB
+     - -8.3 dBm
+     - -0.7 dBm
 
 Every locked row of those benches holds at every code and at every corner, so
-the low-power mode is code 0, with 2.17 mW at tt, 22% less than the default.
-Its worst corner is slow_hot, with S21 of 12.41 dB, NF of 1.95 dB and an input
-1 dB point of -14.8 dBm. At tt the input 1 dB point stays within -8.5 to
--9.3 dBm over the codes, while IIP3 gains about 0.9 dB from code 4 to code 7. The function bench, the wake bench and the mismatch rows were not run
-at every code in the modes run. The wake rows hold at codes 0 and 7 in the
-sign-off run.
+the low-power mode is code 0, with 2.20 mW at tt, 20% less than the default.
+Its worst corner is slow_hot, with S21 of 12.10 dB, NF of 2.09 dB and an input
+1 dB point of -12.6 dBm. The codes above the default raise S21 by about
+0.05 dB a code and IIP3 by 0.8 dB from code 4 to code 7, while the input 1 dB
+point falls by 0.1 dB, because the collector's swing into the tank sets the
+compression. They serve to trim out a low IREF. The function bench, the wake
+bench and the mismatch rows were not run at every code in the modes run. The
+wake rows hold at codes 0 and 7 in the sign-off run.
 
 .. image:: plots/modes.png
 
 The model's figures for every code come from the same run, at tt. Its output
-at each code's own input 1 dB point is within 0.22 to 0.48 dB of the
-transistors', except at code 1, where it is 0.62 dB off, above the 0.5 dB that
-the model_p1db row allows at the default code.
+at each code's own input 1 dB point is within 0.06 to 0.17 dB of the
+transistors' at every code.
 
 Production trim
 ~~~~~~~~~~~~~~~
 
 The same steps trim out the chip's IREF error. Q1 carries a fixed multiple of
 IREF at each code, so measure the chip's reference current at test (or Q1's
-current through the VCC pin at code 4, against 2.086 mA at tt) and program the
+current through the VCC pin at code 4, against 2.046 mA at tt) and program the
 code that brings Q1's current nearest to the default:
 
 .. list-table::
@@ -414,29 +417,27 @@ code that brings Q1's current nearest to the default:
 
    * - IREF error
      - Code
-   * - below -14.1%
+   * - below -12.8%
      - 7
-   * - -14.1 to -8.8%
+   * - -12.8 to -7.9%
      - 6
-   * - -8.8 to -3.0%
+   * - -7.9 to -2.7%
      - 5
-   * - -3.0 to +3.2%
+   * - -2.7 to +2.8%
      - 4
-   * - +3.2 to +9.9%
+   * - +2.8 to +8.7%
      - 3
-   * - +9.9 to +17.2%
+   * - +8.7 to +15.0%
      - 2
-   * - +17.2 to +25.1%
+   * - +15.0 to +21.6%
      - 1
-   * - above +25.1%
+   * - above +21.6%
      - 0
 
 The bounds lie halfway between the codes' currents on a log scale, from the
-tt currents of the datasheet run, so the trimmed current is within about 3.2%
-of the default's over an IREF error of -20 to +29%. A trim to code 6 or 7 at
-an IREF error above zero is not possible by this table, so the headroom limit
-at code 7 and 210 uA does not arise from trimming. The trim does not remove
-the process's own spread of -3.7 to +4.2% at the default code.
+tt currents of the datasheet run, so the trimmed current is within about 2.9%
+of the default's over an IREF error of -17 to +29%. The trim does not remove
+the process's own spread of -0.8 to +3.3% at the default code.
 
 Wake at other codes
 ~~~~~~~~~~~~~~~~~~~
@@ -608,9 +609,10 @@ at each corner: S21 and NF from small-signal decks at 2.44 GHz, C3 from the
 stepped levels below 1 dB of compression, and the wake time from a deck in
 which PD falls with two cycles of precharge. It then runs the model in Icarus
 at the transistors' input 1 dB point, and the output power there is within
-0.04 to 0.35 dB of the transistors (table `Model error per corner`). The law is fitted below the 1 dB point and holds
+0.13 to 0.35 dB of the transistors (table `Model error per corner`). The law is fitted below the 1 dB point and holds
 its peak beyond it, so above about 3 dB of compression the model's output
-power falls below the transistors' by up to 3.5 dB at slow_hot (plot above). Do
+power departs from the transistors' by up to about 3 dB, below them at
+slow_hot and above them at fast_cold (plot above, datasheet run). Do
 not use the model for blocking or saturation studies beyond that point. It has
 no frequency response, no reverse transmission and no supply dependence.
 
