@@ -134,10 +134,12 @@ These limits hold for the whole supply, temperature and IREF range.
   from reset. A T pin at half of VCC turns both steering switches of its
   units on, so VCC feeds IREF: 29 uA at VCC with PD high at tt (75 uA at
   fast_cold), and 9.5 mA in Q1 with PD low at tt (design review, finding B3).
-* The codes above the default trim a low IREF and raise no linearity. Code 7
-  draws 3.22 mW at tt and 3.45 mW at fast_cold (datasheet run), and more at
-  210 uA at fast_cold, 3.63 mW (bias bench, extracted core, commit 8daec38), so use it only to
-  bring a low IREF back to the default current. Its supply power in 20
+* Use the codes above the default to trim out a low IREF. They buy little
+  linearity (IIP3 0.8 dB higher at code 7 than at code 4, and the input 1 dB
+  point 0.1 dB lower, modes run). Code 7 draws 3.22 mW at tt and 3.45 mW at
+  fast_cold (datasheet run), and 3.63 mW at fast_cold with IREF at 210 uA
+  (bias bench, extracted core, commit 8daec38), so use it only to bring a low
+  IREF back to the default current. Its supply power in 20
   mismatch samples at tt is in the sign-off run (row
   supply_power_code7_mismatch).
 * Keep clk running until rdy rises, or drop en if it stops. A clock that stops
