@@ -108,7 +108,7 @@ its crossing.
      - 2.76
      - 2.70
    * - Q1 current (mA)
-     - 1.961 to 2.211 at the sign-off corners
+     - 1.961 to 2.169 at the sign-off corners
      - 1.913
      - 2.196
      - 2.063

@@ -150,7 +150,7 @@ def corner_figures(text, corner):
 
 
 def flow_figures(slow, fast, drc):
-    """The bench's figures: setup at the slow corner, hold at the fast, the worse corner's counts."""
+    """The bench's figures: setup and hold at each corner, the worse corner's counts."""
     if slow["cells"] != fast["cells"] or slow["die_width_um"] != fast["die_width_um"]:
         raise MeasurementError("the two corners read different designs")
     parts = {
@@ -163,6 +163,8 @@ def flow_figures(slow, fast, drc):
     return {
         "setup_slack_ns": slow["setup"],
         "hold_slack_ns": fast["hold"],
+        "setup_slack_fast_ns": fast["setup"],
+        "hold_slack_slow_ns": slow["hold"],
         "violations": sum(parts.values()),
         **parts,
         "cells": slow["cells"],

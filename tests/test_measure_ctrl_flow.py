@@ -43,6 +43,14 @@ def test_setup_from_slow_and_hold_from_fast():
     assert result["hold_slack_ns"] == pytest.approx(0.3094)
 
 
+def test_other_corners_slack_under_its_own_name():
+    result = flow_figures(corner_figures(FAST, "fast"), corner_figures(SLOW, "slow"), 0)
+    assert result["setup_slack_fast_ns"] == pytest.approx(corner_figures(SLOW, "slow")["setup"])
+    assert result["hold_slack_slow_ns"] == pytest.approx(corner_figures(FAST, "fast")["hold"])
+    assert result["setup_slack_fast_ns"] != result["setup_slack_ns"]
+    assert result["hold_slack_slow_ns"] != result["hold_slack_ns"]
+
+
 @pytest.mark.parametrize("rows", [[EARLY, LATE], [LATE, EARLY]])
 def test_worst_of_unequal_slacks(rows):
     assert worst_slack(HEADER + rows, "setup") == pytest.approx(29.75)
