@@ -601,3 +601,81 @@ were not kept.
        with the derate. The hold slack read 0.1298 ns with the derate and
        0.1356 ns without it (ctrl_flow bench, scratch runs on the first
        hardened netlist).
+
+Seventh round: the margins and the hardened logic as built
+----------------------------------------------------------
+
+A reviewer who had no part in the new bias form or the hardened logic read
+the bias cell, its layout diff and attempts, the RTL with its clock hold gate
+and clock gate, the flow's configuration and constraints, the flow bench, the
+leaf's configuration, deck and post step, and the planted flow fault, at
+commit d0f4e72. The reviewer ran the bias and wake benches at the binding
+corners, codes and IREF ends, 20 mismatch samples at code 7, the crossings,
+the flow's timing report with the exceptions removed as a probe, the leaf's
+deck at slow_hot and scratch decks of short en glitches on the extracted
+logic. No high or medium fault was shown. p1db, iip3, function, the model,
+the leaf's DRC and LVS and the loop under mismatch at fast_cold were not part
+of this reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The flow bench read setup slack at the slow corner and hold slack at
+       the fast corner only, so a hold miss at the slow corner or a setup
+       miss at the fast one would pass. Both were met (30.716 ns and
+       0.3075 ns in the reviewer's run of flow/report.tcl).
+     - low
+     - The bench prints all four, and the project holds the two that the
+       locked rows leave out.
+     - Rows ``ctrl_setup_slack_fast`` and ``ctrl_hold_slack_slow``.
+       ``tests/test_measure_ctrl_flow.py`` checks that each corner's slack
+       goes to its own figure.
+   * - L2
+     - The pending list still named the logic's slack and violation rows and
+       the hardened logic as not built.
+     - low
+     - The rows were removed once ctrl_flow printed its figures and the
+       leaf's rows were met.
+     - ``signoff/pending`` as CI prints it.
+   * - L3
+     - The reason beside WAKE_CYCLES and the planted flow fault's notes used
+       the wake of the earlier bias form (130.7 ns at slow_cold, code 0). The
+       built design settles in 104.1 ns, so three cycles would still leave
+       52.1 ns.
+     - low
+     - The reason gives the new settling and keeps the count so that rdy
+       stays on the tenth edge that the port promises. The fault's notes
+       speak of the netlist leaving the RTL, not of margin.
+     - The fault ``ctrl_flow_wake_parameter``, caught at
+       ``ctrl_gl_failures``.
+   * - L4
+     - doc/crossings.rst still gave the crossings of the earlier bias form.
+     - low
+     - ``make crossings`` was rerun at d0f4e72 and the page and datasheet
+       rewritten from it. The default current outside its 6% at two
+       crossings stays a stated limit.
+     - ``make crossings`` (doc/crossings.rst).
+   * - L5
+     - The default_current_corners window, 1.961 to 2.211 mA, was centred on
+       the earlier tt figure of 2.086 mA, so against today's 2.046 mA it
+       spanned -4.2% to +8.1%.
+     - low
+     - The upper bound is 2.169 mA, 6% over today's figure. The floor stays,
+       because lowering it would ease the row.
+     - Row ``default_current_corners``.
+   * - L6
+     - The README still called iref_headroom_code_iref unmet and the logic
+       unbuilt. Code 7 at tt now peaks at 3.584 mW over 20 mismatch samples,
+       16 uW under 3.6 mW, and at 210 uA the same sample would pass 3.6 mW by
+       the reviewer's arithmetic.
+     - low
+     - The README and datasheet were brought to the new runs, and the
+       datasheet keeps code 7 for bringing a low IREF back to the default.
+     - Row ``supply_power_code7_mismatch`` (reported).
