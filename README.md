@@ -35,79 +35,91 @@ The tank has its own supply node VT inside the core. Ld returns to it, the undam
 
 ## Results
 
-Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF, at the default bias code 4 unless a row names codes. They were made by the `signoff run signoff/cahow.toml` of the whole CI run at commit b85db00, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
+Every figure below comes from the extracted core (`layout/cahow_core.py`, extracted by `signoff`) between the lumped inductors, with VCC fed through the nominal chip supply network of 1 nH, 0.3 ohm and 20 pF, at the default bias code 4 unless a row names codes. They were made by `signoff run --release signoff/cahow.toml` on a clean clone at commit 1583c8b, and each row is the worst over the corners that it names. `--samples 20` marks the mismatch rows.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
-| s21 | at least 11 dB | 12.79 dB | slow_hot | extracted | sparam |
-| s11 | at most -7 dB | -10.2 dB | fast_cold | extracted | sparam |
-| stability_k | above 1 | 1.078 | slow_cold | extracted | sparam |
-| stability_delta | below 1 | 0.979 | fast_cold | extracted | sparam |
-| s21_mismatch | at least 11 dB | 13.40 dB | tt, 20 samples | extracted | sparam |
-| nf | at most 3.5 dB | 1.92 dB | slow_hot | extracted | noise |
-| nf_stretch (stretch) | at most 2.8 dB | 1.55 dB | tt | extracted | noise |
-| ip1db | at least -22 dBm | -13.6 dBm | slow_hot | extracted | p1db |
-| vc_peak (reported) | | 2.34 V | fast_cold | extracted | p1db |
+| s21 | at least 11 dB | 12.53 dB | slow_hot | extracted | sparam |
+| s11 | at most -7 dB | -11.2 dB | fast_cold | extracted | sparam |
+| stability_k | above 1 | 1.115 | slow_cold | extracted | sparam |
+| stability_delta | below 1 | 0.972 | slow_cold | extracted | sparam |
+| s21_mismatch | at least 11 dB | 13.23 dB | tt, 20 samples | extracted | sparam |
+| nf | at most 3.5 dB | 2.05 dB | slow_hot | extracted | noise |
+| nf_stretch (stretch) | at most 2.8 dB | 1.67 dB | tt | extracted | noise |
+| ip1db | at least -22 dBm | -12.3 dBm | slow_hot | extracted | p1db |
+| vc_peak (reported) | | 2.35 V | fast_cold | extracted | p1db |
 | iip3 (stretch) | at least -12 dBm | -1.5 dBm, three levels | tt | extracted | iip3 |
-| supply_power | at most 3.6 mW | 2.79 mW | tt | extracted | bias |
-| supply_power_mismatch | at most 3.6 mW | 3.08 mW | tt, 20 samples | extracted | bias |
-| bias_loop | at most 10% | 7.0% | fast_cold | extracted | bias |
+| supply_power | at most 3.6 mW | 2.74 mW | tt | extracted | bias |
+| supply_power_mismatch | at most 3.6 mW | 3.05 mW | tt, 20 samples | extracted | bias |
+| bias_loop | at most 10% | 2.9% | fast_cold | extracted | bias |
 | vc_dc | at most 1.6 V | 1.30 V | fast_cold | extracted | bias |
-| function_tt | at least 11 dB | 13.50 dB | tt | extracted | function |
-| function | at least 11 dB | 12.77 dB | slow_hot | extracted | function |
-| model_p1db | at most 0.5 dB | 0.35 dB | tt | extracted core against the model | model |
-| core_area (reported) | | 70,617 um2 | | drawn | |
+| function_tt | at least 11 dB | 13.32 dB | tt | extracted | function |
+| function | at least 11 dB | 12.50 dB | slow_hot | extracted | function |
+| model_p1db | at most 0.5 dB | 0.35 dB | slow_cold | extracted core against the model | model |
+| core_area (reported) | | 70,635 um2 | | drawn | |
+| ctrl_failures | 0 | 0 of 33 cases | RTL, no corner | | ctrl_sim |
+| ctrl_setup_slack | at least 0 | 29.97 ns | the kit's slow Liberty, 5% derate | routed logic | ctrl_flow |
+| ctrl_hold_slack | at least 0 | 0.129 ns | the kit's fast Liberty, 5% derate | routed logic | ctrl_flow |
+| ctrl_violations | 0 | 0 | routed DRC, antenna, slew, capacitance, fanout | routed logic | ctrl_flow |
 
-The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss. The off rows hold the amplifier with PD high and the chip's mirror asked for 210 uA, the wake rows come from the wake bench, where cahow_ctrl runs in Icarus beside the extracted core, and the code rows loop the bias bench over the bias code.
+The project adds rows of its own. The IREF rows rerun the benches at both ends of the IREF tolerance. The supply rows sweep the chip's network ahead of VCC (0 and 2 nH in series with 0.3 ohm, with 0, 20 and 100 pF at the pin), and the dcr rows put the inductors' DC resistance at a tenth and at a half of their 2.44 GHz loss. The off rows hold the amplifier with PD high and the chip's mirror asked for 210 uA, the wake rows come from the wake bench, where cahow_ctrl runs in Icarus beside the extracted core, and the code rows loop the bias bench over the bias code. The ctrl rows come from the flow bench and from the logic's own configuration, signoff/cahow_ctrl.toml, whose deck runs the extracted logic at tt, slow_hot and fast_cold.
 
 | Row | Limit | Figure | Corner | View | Bench |
 |---|---|---|---|---|---|
 | noise_calibration | at most 0.02 dB | 1.5e-6 dB | every corner | pad | noise |
-| iref_headroom | at least 0.2 V | 0.211 V | slow_cold | extracted | bias |
+| iref_headroom | at least 0.2 V | 0.221 V | slow_cold | extracted | bias |
 | iref_feed | at most 3% | 2.46% | slow_cold | extracted | bias |
 | off_current | at most 1 uA | 2.1e-7 uA | slow_hot | extracted | bias |
 | off_iref | at most 1 uA | 6.8e-4 uA | fast_cold | extracted | bias |
 | off_vcc | at most 1 uA | 7.2e-4 uA | fast_cold | extracted | bias |
 | off_iref_pre | at most 1 uA | 6.8e-4 uA | fast_cold, PRE high | extracted | bias |
-| s21_iref | at least 11 dB | 12.72 dB | slow_hot, 190 uA | extracted | sparam |
-| nf_iref | at most 3.5 dB | 1.92 dB | slow_hot, 190 uA | extracted | noise |
-| ip1db_iref | at least -22 dBm | -13.9 dBm | slow_hot, 190 uA | extracted | p1db |
-| supply_power_iref | at most 3.6 mW | 2.95 mW | tt, 210 uA | extracted | bias |
-| s21_supply | at least 11 dB | 12.79 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
-| stability_k_supply | above 1 | 1.092 | slow_cold, 2 nH, 20 pF | extracted | sparam |
-| stability_delta_supply | below 1 | 0.979 | fast_cold, 2 nH, 100 pF | extracted | sparam |
-| ip1db_supply | at least -22 dBm | -13.6 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
-| supply_power_dcr | at most 3.6 mW | 2.85 mW | tt, a tenth | extracted | bias |
+| s21_iref | at least 11 dB | 12.44 dB | slow_hot, 190 uA | extracted | sparam |
+| nf_iref | at most 3.5 dB | 2.06 dB | slow_hot, 190 uA | extracted | noise |
+| ip1db_iref | at least -22 dBm | -12.5 dBm | slow_hot, 190 uA | extracted | p1db |
+| supply_power_iref | at most 3.6 mW | 2.89 mW | tt, 210 uA | extracted | bias |
+| s21_supply | at least 11 dB | 12.53 dB | slow_hot, 2 nH, 100 pF | extracted | sparam |
+| stability_k_supply | above 1 | 1.129 | slow_cold, 2 nH, 20 pF | extracted | sparam |
+| stability_delta_supply | below 1 | 0.972 | slow_cold, 2 nH, 0 pF | extracted | sparam |
+| ip1db_supply | at least -22 dBm | -12.3 dBm | slow_hot, 2 nH, 0 pF | extracted | p1db |
+| supply_power_dcr | at most 3.6 mW | 2.80 mW | tt, a tenth | extracted | bias |
 | vc_dc_dcr | at most 1.6 V | 1.30 V | fast_cold, a tenth | extracted | bias |
-| iref_headroom_dcr | at least 0.2 V | 0.211 V | slow_cold | extracted | bias |
+| iref_headroom_dcr | at least 0.2 V | 0.221 V | slow_cold, a tenth | extracted | bias |
 | off_current_dcr | at most 1 uA | 2.1e-7 uA | slow_hot | extracted | bias |
 | lg_q, le_q, ld_q | 9.9 to 10.1 | 10.00 | every corner | model | inductors |
-| iip3_slope | 2.7 to 3.3 | 3.006 | tt | extracted | iip3 |
-| pin_vc_limit (reported) | | -19.4 dBm | fast_cold | extracted | p1db |
-| ctrl_failures | 0 | 0 of 33 cases | RTL, no corner | | ctrl_sim |
-| default_current | 2.0 to 2.4 mA | 2.086 mA | tt | extracted | bias |
-| default_current_corners | 1.961 to 2.211 mA | 2.009 to 2.172 mA | every corner | extracted | bias |
-| trim_step | 4 to 8% | 5.07 to 6.81% | every corner, codes 0 to 6 | extracted | bias |
-| trim_step_mismatch | at least 2% | 5.13% | tt, codes 0 to 6, 20 samples | extracted | bias |
-| iref_headroom_code | at least 0.2 V | 0.2023 V | slow_cold, code 7 | extracted | bias |
-| iref_headroom_code_iref | at least 0.2 V | **0.1996 V, unmet** | slow_cold, code 7, 210 uA | extracted | bias |
-| bias_loop_code | at most 10% | 9.0% | fast_cold, code 7, 190 uA | extracted | bias |
-| supply_power_code7 | at most 3.6 mW | 3.34 mW | tt | extracted | bias |
-| supply_power_code7_mismatch (reported) | | 3.06 to 3.70 mW | tt, 20 samples | extracted | bias |
-| wake_time | at most 250 ns | 122.1 ns | slow_cold | extracted | wake |
-| rdy_margin | at least 0 | 65.4 ns | slow_cold | extracted | wake |
-| rdy_margin_code | at least 0 | 56.8 ns | slow_cold, code 0 | extracted | wake |
+| iip3_slope | 2.7 to 3.3 | 3.004 | tt | extracted | iip3 |
+| pin_vc_limit (reported) | | -19.2 dBm | fast_cold | extracted | p1db |
+| default_current | 2.0 to 2.4 mA | 2.046 mA | tt | extracted | bias |
+| default_current_corners | 1.961 to 2.169 mA | 2.031 to 2.113 mA | every corner | extracted | bias |
+| trim_step | 4 to 8% | 4.81 to 6.87% | every corner, codes 0 to 6 | extracted | bias |
+| trim_step_mismatch | at least 2% | 4.95% | tt, codes 0 to 6, 20 samples | extracted | bias |
+| iref_headroom_code | at least 0.2 V | 0.2138 V | slow_cold, code 7 | extracted | bias |
+| iref_headroom_code_iref | at least 0.2 V | 0.2114 V | slow_cold, code 7, 210 uA | extracted | bias |
+| bias_loop_code | at most 10% | 3.0% | fast_cold, code 0, 210 uA | extracted | bias |
+| supply_power_code7 | at most 3.6 mW | 3.22 mW | tt | extracted | bias |
+| supply_power_code7_mismatch (reported) | | 2.93 to 3.58 mW | tt, 20 samples | extracted | bias |
+| wake_time | at most 250 ns | 90.6 ns | slow_cold | extracted | wake |
+| rdy_margin | at least 0 | 96.9 ns | slow_cold | extracted | wake |
+| rdy_margin_code | at least 0 | 83.4 ns | slow_cold, code 0 | extracted | wake |
 | en_to_rdy | at most 400 ns | 307.9 ns | every corner | extracted | wake |
-| wake_surge | at most 1.5 | 1.274 | fast_cold | extracted | wake |
-| wake_surge_code | at most 1.5 | 1.454 | fast_cold, code 0 | extracted | wake |
-| stopped_vcc | at most 1 uA | 8.2e-4 uA | fast_cold | extracted | wake |
+| wake_surge | at most 1.5 | 1.009 | slow_hot | extracted | wake |
+| wake_surge_code | at most 1.5 | 1.077 | fast_cold, code 7 | extracted | wake |
+| stopped_vcc | at most 1 uA | 8.1e-4 uA | fast_cold | extracted | wake |
 | stopped_iref | at most 1 uA | 6.8e-4 uA | fast_cold | extracted | wake |
-| rdy_current (reported) | | 95.8% | slow_cold | extracted | wake |
+| rdy_current (reported) | | 99.7 to 100.0% | every corner | extracted | wake |
 | off_time (reported) | | 3.5 to 7.3 ns | every corner | extracted | wake |
+| ctrl_setup_slack_fast | at least 0 | 30.72 ns | the kit's fast Liberty, 5% derate | routed logic | ctrl_flow |
+| ctrl_hold_slack_slow | at least 0 | 0.308 ns | the kit's slow Liberty, 5% derate | routed logic | ctrl_flow |
+| ctrl_gl_failures | 0 | 0 of 17 cases | the final netlist, no corner | gate level | ctrl_flow |
+| ctrl_area (reported, budget 3,000 um2) | | 2,047 um2 | 45.12 by 45.36 um | routed logic | ctrl_flow |
+| ctrl_cells (reported) | | 63 | without fill | routed logic | ctrl_flow |
+| ctrl_rdy_edges | exactly 10 | 10 | tt, slow_hot, fast_cold | extracted logic | ctrl_leaf |
+| ctrl_pd_delay | at most 5 ns | 1.55 ns | slow_hot | extracted logic | ctrl_leaf |
+| ctrl_off_current | at most 2 uA | 0.027 uA | fast_cold | extracted logic | ctrl_leaf |
+| ctrl_rdy_current | at most 0.5 uA | 0.035 uA | fast_cold | extracted logic | ctrl_leaf |
 
-The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. `layout/rules.py` measures LU.b and the wide-metal spacing on the same GDS in `make test`.
+The configuration of the drawn core, `signoff/cahow_core.toml`, passes the kit's DRC with no error and matches LVS, and its one row, core_s21, is met at tt, slow_hot and fast_cold on the extracted core. The logic's configuration, `signoff/cahow_ctrl.toml`, passes the kit's DRC on the flow's GDS and matches LVS against the CDL that OpenROAD writes from the flow's final netlist, and its four rows are met on the extracted logic. `layout/rules.py` measures LU.b and the wide-metal spacing on the core's GDS in `make test`.
 
-One row is unmet: iref_headroom_code_iref, at code 7 with IREF at the top of its tolerance at slow_cold, where the IP leaves 0.1996 V against 0.2 V. It stands in `signoff/pending` with its three attempts (doc/attempts/iref_headroom_code7.rst), so `signoff run signoff/cahow.toml` ends SIGNOFF OPEN, and the datasheet limits code 7 to IREF at 205 uA or less at 1.08 V and -20 C. The hardened control logic is not built yet and also stands in the pending list. The model_p1db figure is the worst of the model bench's four corners. The IIP3 figure above is a stretch row and gates nothing, and the slope row iip3_slope binds at tt. pin_vc_limit is the largest available input power that keeps the collector peak at or below 1.6 V. The collector peaks at 2.34 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.078 at slow_cold, is the thinnest margin of the RF design. It comes from the 50 pF bypass, which the 100 pF pin case needs (see doc/datasheet.rst). rdy_current is Q1's current when rdy rises, against its settled value. The tone is settled by then at every corner, because the degenerated gain barely follows the current. Code 7 draws more than 3.6 mW in 2 of the 20 mismatch samples, and the wake surge at code 0 at fast_cold comes within 3% of its limit.
+Every row is met and `signoff/pending` is empty. `signoff run --release` ended SIGNOFF PASS on all three configurations at commit 1583c8b (1318 s for cahow.toml, 20 s for cahow_core.toml, 192 s for cahow_ctrl.toml), with its five planted faults caught: ctrl_sync_power_down at 29 failing testbench cases, replica_one_unit at 4.14 mW of supply power, feed_switch_gate_grounded at 198 to 211 uA of IREF with PD high, bias_code_unit_missing at a step of 0.0001% from code 3 to 4, and ctrl_flow_wake_parameter at 9 failing gate-level cases; the core's layout fault is caught by its LVS. The model_p1db figure is the worst of the model bench's four corners. The IIP3 figure above is a stretch row and gates nothing, and the slope row iip3_slope binds at tt. pin_vc_limit is the largest available input power that keeps the collector peak at or below 1.6 V. The collector peaks at 2.35 V at the input 1 dB point at fast_cold, above the 1.6 V that the kit's card gives as vce_max. The specification asks for this figure to be reported only, and the collector's DC voltage stays at 1.30 V or less. The least K, 1.115 at slow_cold, is the thinnest margin of the RF design. rdy_current is Q1's current when rdy rises, against its settled value. Code 7 peaks at 3.58 mW in 20 mismatch samples at tt, 16 uW under 3.6 mW, and its power rises with IREF, so the datasheet keeps code 7 for bringing a low IREF back to the default current. The ctrl_flow rows are printed at each of the four corners, because signoff runs a command bench once a corner; the flow's own corners are the kit's slow and fast Liberty.
 
 ## Ports
 
@@ -170,9 +182,7 @@ To pass the tests (the layout and its rules, the model's testbench, the flow, py
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit b85db00 took 1172 s on 8 cores: the IP model's Icarus testbench (41 of 41 checks), 48 s of pytest (325 tests), 1102 s for `signoff run signoff/cahow.toml`, which ended SIGNOFF OPEN with 53 of 54 spec items met, the one unmet item on the pending list, and its four planted faults caught (feed_switch_gate_grounded at 128 to 208 uA of IREF with PD high, replica_one_unit at 4.03 mW of supply power, ctrl_sync_power_down at 29 failing testbench cases, bias_code_unit_missing at a step of -0.007% from code 3 to 4), and 15 s for `signoff run signoff/cahow_core.toml`, which ended SIGNOFF PASS with its layout fault caught. Two later whole runs, at commit 769bd73 (1185 s) and at commit e6ac9fb (1124 s: 325 tests in 54 s, 1046 s and 15 s for the two configurations), after changes to documents, comments, the modes generator and the per-code file's header only, gave the same verdicts and figures. `signoff run --release` was run at none of these commits.
-
-`make mismatch` runs 300 mismatch samples of the bias at the default code (15 minutes with two ngspice runs at once at commit c7d6a40), `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (31 minutes with four ngspice runs at once at commit ea137f3, beside other runs). `make modes` runs the sparam, noise, bias and p1db benches at every bias code and corner, iip3 and the model bench at every code at tt, on a configuration of the locked rows alone (benches/modes.toml), and generates doc/modes.rst, doc/plots/modes.png and model/cahow_lna_codes.svh from them (22 minutes on 8 cores at commit d3e521f). All four run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
+`make mismatch` runs 300 mismatch samples of the bias at the default code (15 minutes with two ngspice runs at once at commit c7d6a40), `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst, 9 minutes with two ngspice runs at once at commit d0f4e72), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (31 minutes with five ngspice runs at once at commit d0f4e72, beside other runs). `make modes` runs the sparam, noise, bias and p1db benches at every bias code and corner, iip3 and the model bench at every code at tt, on a configuration of the locked rows alone (benches/modes.toml), and generates doc/modes.rst, doc/plots/modes.png and model/cahow_lna_codes.svh from them (27 minutes on 8 cores at commit d0f4e72, beside other runs). All four run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
 ## Layout of the project
 
