@@ -380,3 +380,13 @@ Synchronised power-down fault left behind by the clock gate
    logic, with the hold gate left on the pins, so that pd stays low after en
    falls until rst_n does. The RTL testbench fails 29 cases with it
    (ctrl_sim, scratch copy).
+
+Leaf deck stopped on its time step
+   The first transistor-level deck of the extracted logic stopped at the
+   second clock edge with "timestep too small" when ngspice chose its own
+   largest step, and at 416 ns at tt at reltol 1e-3, at the clock driver's
+   inner node (ctrl_leaf bench, extracted logic, scratch runs). Cause: the
+   kit's MOS models at the sharp edges of the driver buffers. Fix: the deck
+   caps the step at 1 ns, which moved the currents by under 0.3% against a
+   20 ps cap at tt, and the configuration keeps reltol at 1e-4 with gear
+   integration.
