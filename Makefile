@@ -63,22 +63,41 @@ flow:
 	  flow/run.sh build/flow || exit 1; \
 	  echo "== flow took $$(( $$(date +%s) - start )) s"
 
-test: layout rules model rtl flow pytest signoff
+# flow and pytest each take about one core, so they run side by side
+test: layout rules model rtl
+	$(MAKE) -j 2 flow pytest
+	$(MAKE) signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, whole, and time each one
+# The configurations run side by side, because the whole circuit's last wake runs leave cores
+# idle that the core and the logic can use. Each one's log is printed when all have ended.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: deps rtl
 	@echo "== pending"; test -f signoff/pending || { echo "signoff/pending: no such file"; exit 1; }; \
 	  if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
-	@for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, started $$(date -u '+%H:%M:%S')"; \
+	  ( start=$$(date +%s); \
+	    $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > $(SIGNOFF_LOGS)/$$name.seconds ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config; status=$$?; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  status=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  echo "== $$config took $$(cat $(SIGNOFF_LOGS)/$$name.seconds 2>/dev/null || echo an unknown number of) s, status $$status"; \
+	  [ "$$status" = 0 ] || failed=1; \
+	done; \
+	[ $$failed -eq 0 ]
 
 # 300 mismatch samples of the bias at the default code, outside CI
 # --at code=4 holds the code rows there too, so that they share the samples

@@ -178,7 +178,7 @@ To simulate the typical corner and rerun the source-point selection on the extra
 
     make sim
 
-To pass the tests (the layout and its rules, the model's testbench, the flow, pytest on the measurement, design and layout code, then `signoff run` on every configuration in signoff/, with the time of each):
+To pass the tests (the layout and its rules, the model's testbench, the flow beside pytest on the measurement, design and layout code, then `signoff run` on every configuration in signoff/, side by side, with the time of each):
 
     make test
 
