@@ -390,3 +390,10 @@ Leaf deck stopped on its time step
    caps the step at 1 ns, which moved the currents by under 0.3% against a
    20 ps cap at tt, and the configuration keeps reltol at 1e-4 with gear
    integration.
+
+Flow raced under a parallel make
+   With the flow and pytest run side by side by ``make -j 2``, ORFS stopped
+   at once with "No rule to make target .../2_1_floorplan.sdc" (CI run on a
+   clean clone at commit abd5db5). Cause: the parent make's jobserver reached
+   ORFS's own make, whose rules race when run in parallel. Fix: flow/run.sh
+   drops MAKEFLAGS, MFLAGS and MAKELEVEL before it starts ORFS.

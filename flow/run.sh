@@ -10,6 +10,11 @@ fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
+# run ORFS as a make of its own
+# Under a parent make -j the jobserver reaches ORFS, whose rules then race (no rule for
+# 2_1_floorplan.sdc), so the parent's flags are dropped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 out=$(cd "$1" && pwd)
