@@ -103,9 +103,9 @@ Operating conditions
    * - Chip supply network ahead of VCC
      - up to 2 nH with 0.3 ohm, and 0 to 100 pF at the pin
    * - Inductors (off-core)
-     - Lg 7.27 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of at least 10 at
-       2.44 GHz and a DC resistance from a tenth to a half of its 2.44 GHz
-       loss
+     - Lg 7.27 nH, Le 2.0 nH, Ld 3.6 nH, each with a Q of 10 at 2.44 GHz
+       and a DC resistance of a quarter of its 2.44 GHz loss, as ind_q10
+       models them. The bias rows also hold at a tenth and at a half.
 
 Limits of use
 -------------
@@ -145,9 +145,13 @@ These limits hold for the whole supply, temperature and IREF range.
 * Keep clk running until rdy rises, or drop en if it stops. A clock that stops
   during the precharge leaves pre high, rdy low and Q1 with up to 21% more
   current than settled (same runs).
-* Use inductors with a Q of at least 10 and the DC resistance range above. A
-  lower Q raises the noise figure, and Le's DC resistance sets the mirror
-  ratio together with RE2.
+* Use inductors with a Q of 10 at 2.44 GHz and a DC resistance near a
+  quarter of that loss. K falls below 1 at slow_hot with a DC resistance of a
+  tenth of the loss, or with a Q of 15, and reactive source and load ends out
+  of band can then make the amplifier oscillate (scratch runs on the extracted
+  core; the stability rows run at the quarter and a Q of 10 alone). A lower Q
+  raises the noise figure, and Le's DC resistance sets the mirror ratio
+  together with RE2.
 * The core has no ESD protection of its own. The pad ring must protect RFIN,
   RFOUT, PD, PRE, T2, T1, T0 and IREF.
 * Place cahow_ctrl on the same VCC rail and ground as the amplifier, and give
@@ -295,10 +299,10 @@ units hang from F, the common top of the two base feeds behind the feed
 switch, each with a 7.5 kohm rppd ballast, so that each carries about 10 uA
 at tt. Their base current passes the feed switch alone and costs the IREF pin
 almost no headroom. A PMOS switch pair steers each group's collectors either to
-IREF, where the unit takes its share of IREF from the replica, or to VCC,
-where it does not. T0 steers one unit, T1 two and T2 four, and code c counts
-7 - c units at IREF, so a higher code leaves more of IREF to Q2 and gives Q1
-more current. The gain is not trimmed and follows the bias. Code 4 (100) is
+IREF, where the current that the unit's ballast sets comes out of IREF and
+leaves the replica less, or to VCC, where it does not. T0 steers one unit, T1
+two and T2 four, and code c counts 7 - c units at IREF, so a higher code
+leaves more of IREF to Q2 and gives Q1 more current. The gain is not trimmed and follows the bias. Code 4 (100) is
 the default and the signed-off design, and cahow_ctrl loads it from reset.
 The table comes from the bias bench on the extracted core (datasheet run).
 
@@ -410,10 +414,9 @@ transistors' at every code.
 Production trim
 ~~~~~~~~~~~~~~~
 
-The same steps trim out the chip's IREF error. Q1 carries a fixed multiple of
-IREF at each code, so measure the chip's reference current at test (or Q1's
-current through the VCC pin at code 4, against 2.046 mA at tt) and program the
-code that brings Q1's current nearest to the default:
+The same steps trim out the chip's IREF error. Measure the chip's reference
+current at test (or Q1's current through the VCC pin at code 4, against
+2.046 mA at tt) and program the code that the table gives:
 
 .. list-table::
    :header-rows: 1
@@ -438,9 +441,13 @@ code that brings Q1's current nearest to the default:
      - 0
 
 The bounds lie halfway between the codes' currents on a log scale, from the
-tt currents of the datasheet run, so the trimmed current is within about 2.9%
-of the default's over an IREF error of -17 to +29%. The trim does not remove
-the process's own spread of -0.8 to +3.3% at the default code.
+tt currents of the datasheet run. Q1's current is not a fixed multiple of
+IREF, because each counted unit draws a current that its ballast sets, so Q1
+rises faster than IREF at the lower codes. The bounds assume a fixed
+multiple, so the table's code leaves Q1's current above the default by more
+than half a step at positive IREF errors, increasingly towards +29% (scratch
+runs on the extracted core at tt). The trim does not remove the process's own
+spread of -0.8 to +3.3% at the default code.
 
 Wake at other codes
 ~~~~~~~~~~~~~~~~~~~
@@ -647,7 +654,7 @@ Le and Ld, and the DC resistances are 2.78, 0.77 and 1.38 ohm at the nominal
 quarter of the loss (inductors bench, sign-off run). RE2 of 8.33 ohm is 11
 times Le's nominal, so the emitter drops of Q1 and Q2 match at every code. At
 the default code the ratio of Q1's current to IREF is 10.27 at tt, because the
-code units take their share of IREF and RB2/RB of 16 lifts Q1 over 11 times
+three counted units draw part of IREF and RB2/RB of 16 lifts Q1 over 11 times
 Q2. Over a tenth to a half of the loss, that ratio at tt moves from 10.53 to
 9.88, and every bias row still holds (datasheet run).
 
