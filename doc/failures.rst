@@ -397,3 +397,12 @@ Flow raced under a parallel make
    clean clone at commit abd5db5). Cause: the parent make's jobserver reached
    ORFS's own make, whose rules race when run in parallel. Fix: flow/run.sh
    drops MAKEFLAGS, MFLAGS and MAKELEVEL before it starts ORFS.
+
+Compression bench timed out with the configurations side by side
+   In ``make test`` on a clean clone at commit f99fffb, the p1db bench's
+   four base runs passed the bench's 10-minute time-out, so ip1db had no
+   value and cahow.toml failed its spec group; the model bench took 9 to 12
+   of its 15 minutes. Cause: one p1db run takes 7.7 minutes of CPU on this
+   machine with nothing else running (``signoff sim`` at tt, same commit),
+   and the three configurations and their parallel runs share 8 cores. Fix:
+   both benches have the tool's most, 30 minutes; no deck changed.
