@@ -259,10 +259,12 @@ The ctrl_flow figures come from the flow bench, and the ctrl_leaf figures
 from the leaf's deck of the extracted logic at tt, slow_hot and fast_cold, both
 in the release run at commit 1583c8b (``signoff run --release`` on
 signoff/cahow.toml and signoff/cahow_ctrl.toml). At the fast corner the setup
-slack is 30.72 ns, and at the slow corner the hold slack is 0.308 ns. The deck drives clk at 32 MHz through a
-kit buffer, en 0.37 of a period after a clock edge, and loads pd, pre and t
-with 20 to 33 fF each. The supply currents are averaged over four whole
-cycles. The largest is at fast_cold, and at slow_hot they are 9.4 and
+slack is 30.72 ns, and at the slow corner the hold slack is 0.308 ns. The
+deck drives clk at 32 MHz through a kit buffer, en 0.37 of a period after a
+clock edge, and loads pd, pre and t with 20 to 33 fF each. It feeds the logic
+from an ideal rail, not through the chip's supply network, because it
+measures the logic's own current. The supply currents are averaged over four
+whole cycles. The largest is at fast_cold, and at slow_hot they are 9.4 and
 15 nA. The logic's own leakage sets them, because no node inside it toggles
 while it is off or ready.
 
@@ -302,8 +304,9 @@ almost no headroom. A PMOS switch pair steers each group's collectors either to
 IREF, where the current that the unit's ballast sets comes out of IREF and
 leaves the replica less, or to VCC, where it does not. T0 steers one unit, T1
 two and T2 four, and code c counts 7 - c units at IREF, so a higher code
-leaves more of IREF to Q2 and gives Q1 more current. The gain is not trimmed and follows the bias. Code 4 (100) is
-the default and the signed-off design, and cahow_ctrl loads it from reset.
+leaves more of IREF to Q2 and gives Q1 more current. The gain is not trimmed
+and follows the bias. Code 4 (100) is the default and the signed-off design,
+and cahow_ctrl loads it from reset.
 The table comes from the bias bench on the extracted core (datasheet run).
 
 .. list-table::
