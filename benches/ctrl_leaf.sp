@@ -11,7 +11,8 @@ cahow_ctrl extracted, wake count, power-down without clock and supply current at
 .param off_start=30n off_stop=170n
 .param ready_start=490n ready_stop=640n
 
-* logic supply with its ammeter, and a separate supply for the drivers and receivers
+* logic supply with its ammeter, and a separate supply for the drivers and receivers. The rail
+* is ideal, not the chip's supply network, because the deck measures the logic's own current.
 Vdd vdd 0 {vdd}
 Vlogic vdd vdd_logic 0
 Vbench vbench 0 {vdd}
