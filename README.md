@@ -182,7 +182,7 @@ To pass the tests (the layout and its rules, the model's testbench, the flow bes
 
     make test
 
-One whole run of `.ci/run` on a clean clone at commit 9ce8d94 with an empty HOME took 2977 s on 8 cores: the IP model's Icarus testbench (41 of 41 checks), the flow (78 s) beside pytest (368 tests in 117 s), then the three configurations side by side. `signoff run signoff/cahow.toml` took 2837 s and ended SIGNOFF PASS with 60 of 60 spec items met and its five planted faults caught, `signoff/cahow_core.toml` took 55 s and `signoff/cahow_ctrl.toml` 394 s, both SIGNOFF PASS. Every figure of the results table above equalled the release run's at 1583c8b. The machine of this run did the same work about twice as slowly as the one that took 1491 s at commit 5385b17, so the run is over the 30-minute aim; a p1db run alone on it took 7.7 minutes of CPU. The run before it, at commit f99fffb, failed on the p1db bench's former 10-minute time-out (doc/failures.rst). An earlier whole run at commit ad891b9, with the configurations one after another, took 1880 s on the faster machine, which is why they run side by side.
+One whole run of `.ci/run` on a clean clone at commit ccacc16, beside the project's locked limits, with an empty HOME took 3115 s on 8 cores: the IP model's Icarus testbench (41 of 41 checks), the flow (72 s) beside pytest (368 tests in 114 s), then the three configurations side by side. `signoff run signoff/cahow.toml` took 2982 s and ended SIGNOFF PASS with its lock compared, 60 of 60 spec items met and its five planted faults caught, `signoff/cahow_core.toml` took 62 s and `signoff/cahow_ctrl.toml` 380 s, both SIGNOFF PASS with their locks compared. Every figure of the results table above equalled the release run's at 1583c8b. The machine of this run did the same work about twice as slowly as the one that took 1491 s at commit 5385b17, so the run is over the 30-minute aim; a p1db run alone on it took 7.7 minutes of CPU. A run at commit f99fffb failed on the p1db bench's former 10-minute time-out (doc/failures.rst). An earlier whole run at commit ad891b9, with the configurations one after another, took 1880 s on the faster machine, which is why they run side by side.
 
 `make mismatch` runs 300 mismatch samples of the bias at the default code (15 minutes with two ngspice runs at once at commit c7d6a40), `make crossings` runs the bias, sparam and noise benches at the crossings of the specification's ranges (doc/crossings.rst, 9 minutes with two ngspice runs at once at commit d0f4e72), and `make datasheet` runs the datasheet's benches at tt, slow_hot, fast_cold and slow_cold into build/datasheet and generates doc/plots/*.png and doc/datasheet_tables.rst from them with doc/make_plots.py (31 minutes with five ngspice runs at once at commit d0f4e72, beside other runs). `make modes` runs the sparam, noise, bias and p1db benches at every bias code and corner, iip3 and the model bench at every code at tt, on a configuration of the locked rows alone (benches/modes.toml), and generates doc/modes.rst, doc/plots/modes.png and model/cahow_lna_codes.svh from them (27 minutes on 8 cores at commit d0f4e72, beside other runs). All four run outside CI. `.ci/run` installs the packages that the project uses and calls `make test`.
 
